@@ -1,0 +1,72 @@
+# ============================================================================
+# Makefile  Wudrel library flow
+# ============================================================================
+
+PYTHON  ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+CONFIG  := signoff/wudrel.toml
+
+CELLS   := wd_tap wd_th22n_1
+LOGIC   := wd_th22n_1
+
+GDS     := $(CELLS:%=build/gds/%.gds)
+LEF     := $(CELLS:%=build/lef/%.lef) build/lef/wd_site.lef
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+# elapsed seconds of a recipe, printed as "time: STEP N s"
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all layout views lef extract verilog update-views check pytest signoff test clean
+
+all: views
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.rb layout/template.rb rules/sg13g2_hv.yaml
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -rd out=build/gds -r $<
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+views: lef extract verilog
+
+lef: $(LEF)
+
+$(LEF) &: $(GDS) $(CELLS:%=cdl/%.cdl) wudrel/lef.py rules/sg13g2_hv.yaml
+	$(PYTHON) -m wudrel.lef --gds-dir build/gds --cdl-dir cdl --out-dir build/lef $(CELLS)
+
+extract: $(GDS)
+	$(SIGNOFF) extract $(CONFIG)
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: wudrel/verilog.py wudrel/thmn.py
+	$(PYTHON) -m wudrel.verilog --out-dir build/verilog $(CELLS)
+
+update-views: views
+	mkdir -p lef verilog
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+check: pytest signoff
+
+pytest:
+	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
+
+signoff:
+	@$(call timed,signoff,$(SIGNOFF) run $(CONFIG))
+
+test: all
+	@$(MAKE) --no-print-directory check
+
+clean:
+	rm -rf build

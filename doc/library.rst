@@ -1,0 +1,89 @@
+.. ============================================================================
+.. library.rst  Manual of the Wudrel cell library
+.. ============================================================================
+
+===================
+Wudrel cell library
+===================
+
+1. Cell template
+================
+
+Every row cell is drawn on one thick-oxide template, so that any two cells
+abut in any flip. The devices are sg13_hv_nmos and sg13_hv_pmos at 3.3 V. Both
+are drawn at the NFET minimum gate length (Gat.a3), which also exceeds the
+PFET minimum (Gat.a4), so one poly pitch serves the whole cell.
+
+A cell is a whole number of WdSite sites wide (CLASS CORE, SYMMETRY Y) and one
+row high, which is 13 horizontal tracks. VSS runs along the lower cell edge
+and VDD along the upper edge, each a Metal1 rail of the full cell width
+centred on the edge. Horizontal tracks (Metal1, Metal3) are counted from the
+VSS rail centre. Tracks 0 and 13 are the rail centres, and tracks 1 and 12 are
+lost to the wide-line spacing M1.e beside the rails. Vertical tracks (Metal2,
+Metal4) lie on the site centres. Every pin is drawn in Metal1 and has at least
+one Via1 landing where a vertical track crosses a signal track. The cell
+outline is a prBoundary rectangle of the cell width and the row height.
+
+A tap stripe of the full cell width lies under each rail, P+ Activ under VSS
+for the substrate and N+ Activ under VDD for the well, with one contact on
+every site centre (HR.ROW). ThickGateOx covers the whole cell with both tap
+stripes. NWell reaches from its lower edge to above the well tap. pSD covers
+the substrate tap stripe and, across the full cell width, the PFET region
+with its pSD.i1 enclosure.
+
+The template values are listed below, exactly as the rule table
+(rules/sg13g2_hv.yaml) holds them. Vertical positions are measured from the
+VSS rail centre and horizontal ones from the cell sides. The last column names
+the rule or the cell that sets a value. The kit rules are those of "SG13G2
+Layout Rules", sections 5.1 (NW), 5.7 (TGO), 5.8 (Gat), 5.10 (pSD), 5.14 (Cnt),
+5.16 (M1) and 5.19 (V1), and the latch-up rules LU.a and LU.b of
+section 7.2.
+
+=================================  ===================  ======  =====  =================================
+Item                               Key                  Value   Unit   Derived from
+=================================  ===================  ======  =====  =================================
+Site                               site_name            WdSite
+Database unit                      dbu                  0.001   um
+Site width, vertical track pitch   site_width           0.48    um
+Row height                         row_height           5.46    um     track_pitch
+Horizontal track pitch             track_pitch          0.42    um
+First vertical track               track_offset_x       0.24    um     half a site
+Lowest signal track                signal_track_min     2       track  M1.e beside the VSS rail
+Highest signal track               signal_track_max     11      track  M1.e beside the VDD rail
+Rail width                         rail_width           0.48    um
+Tap stripe half height             tap_half_height      0.15    um     Cnt.a with Cnt.c on both sides
+Tap contact pitch                  tap_contact_pitch    0.48    um     HR.ROW
+Gate length                        gate_length          0.45    um     Gat.a3
+NFET region lower edge             nfet_bottom          0.58    um     pSD.j1 above the tap pSD
+NFET region upper edge             nfet_top             1.58    um     wd_th22n_1
+PFET region lower edge             pfet_bottom          3.28    um     wd_th22n_1
+PFET region upper edge             pfet_top             4.88    um     pSD.i1 inside psd_top
+PFET pSD upper edge                psd_top              5.28    um     pSD.d1 below the well tap
+Tap pSD beyond the cell sides      psd_tap_ext_x        0.03    um     pSD.c1
+Tap pSD half height                psd_tap_half_height  0.18    um     pSD.c1
+ThickGateOx beyond the cell sides  tgo_ext_x            0.27    um     TGO.a over the tap stripes
+ThickGateOx lower edge             tgo_bottom           -0.42   um     TGO.a below the substrate tap
+ThickGateOx upper edge             tgo_top              5.88    um     TGO.a above the well tap
+NWell beyond the cell sides        nwell_ext_x          0.62    um     NW.e1 around the well tap
+NWell upper edge                   nwell_top            6.23    um     NW.e1 above the well tap
+NWell lower edge                   nwell_bottom         2.20    um     NW.d1 above nfet_top
+Device Activ to the cell side      activ_edge_space     0.18    um     pSD.c inside the PFET implant
+Pin line width                     pin_width            0.22    um     V1.a with V1.c on both sides
+N+ to P+ diffusion space, min      HR.NP                1.60    um     NW.c1 plus NW.d1, tightened
+Diffusion to own-well tap, max     HR.TAP               2.50    um     LU.a and LU.b, tightened
+=================================  ===================  ======  =====  =================================
+
+The vertical budget follows from the implant rules at the two tap stripes and
+from the hardening rules between them. The NFET region starts pSD.j1 above
+the substrate tap implant. The PFET region ends pSD.i1 inside its implant,
+which stops pSD.d1 below the well tap. Between these limits, wd_th22n_1, the
+first drawn cell, set the NFET region top and the PFET region bottom. This
+leaves a band of 1.70 um between N+ and P+ diffusion for gate contacts and
+Metal1 wiring, which is more than HR.NP. Both regions also lie well inside
+HR.TAP, which would allow N+ diffusion up to 2.65 um and P+ diffusion down to
+2.81 um, measured from the tap stripe edges.
+
+Every later cell keeps its N+ diffusion at or below nfet_top and its P+
+diffusion at or above pfet_bottom. The NWell lower edge, placed NW.d1 above
+the highest N+ diffusion, is therefore the same in every cell, and the NWells
+of abutting cells merge into one.
