@@ -1,0 +1,163 @@
+# ============================================================================
+# test_rules.py  Rule table, its readers and the template's values
+# ============================================================================
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wudrel.rules import ROOT, TABLE, RuleError, Rules
+
+TEMPLATE = ROOT / "layout" / "template.rb"
+
+
+def ruby_rules(tmp_path, table, call):
+    script = tmp_path / "probe.rb"
+    script.write_text(
+        f"require '{TEMPLATE}'\n"
+        "begin\n"
+        f"  r = Wudrel::Rules.new('{table}')\n"
+        f"  puts r.{call}\n"
+        "rescue Wudrel::RuleError => e\n"
+        "  STDERR.puts e.message\n"
+        "  exit 3\n"
+        "end\n")
+    return subprocess.run(["klayout", "-zz", "-r", str(script)],
+                          capture_output=True, text=True, timeout=60)
+
+
+# ----------------------------------------------------------------------------
+# Python reader
+# ----------------------------------------------------------------------------
+def test_table_reads():
+    rules = Rules()
+    assert rules.kit("M1.b") == 0.18
+    assert rules.layer("Metal1.pin") == (8, 2)
+    assert rules.section("pSD.i1") == "5.10"
+
+
+def test_missing_key_fails():
+    with pytest.raises(RuleError, match="no rule 'Gat.z9'"):
+        Rules().kit("Gat.z9")
+
+
+def test_missing_layer_fails():
+    with pytest.raises(RuleError, match="no layer 'Metal9'"):
+        Rules().layer("Metal9")
+
+
+def test_garbled_table_fails(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("kit: {M1.a: [0.16\n  template: ::\n")
+    with pytest.raises(RuleError, match="garbled"):
+        Rules(bad)
+
+
+def test_table_without_section_fails(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("layers: {}\nkit: {}\ntemplate: {}\n")
+    with pytest.raises(RuleError, match="no 'hardening' section"):
+        Rules(bad)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(RuleError, match="cannot read"):
+        Rules(tmp_path / "none.yaml")
+
+
+def test_value_that_is_not_a_number_fails(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(TABLE.read_text().replace("M1.b:    {value: 0.18",
+                                             "M1.b:    {value: wide"))
+    with pytest.raises(RuleError, match="not a number"):
+        Rules(bad).kit("M1.b")
+
+
+# ----------------------------------------------------------------------------
+# Ruby reader of the template
+# ----------------------------------------------------------------------------
+def test_ruby_reads_table(tmp_path):
+    run = ruby_rules(tmp_path, TABLE, "tpl('row_height')")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "5.46"
+
+
+def test_ruby_missing_key_fails(tmp_path):
+    run = ruby_rules(tmp_path, TABLE, "kit('Gat.z9')")
+    assert run.returncode != 0
+    assert "no rule 'Gat.z9'" in run.stderr
+
+
+def test_ruby_garbled_table_fails(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("kit: {M1.a: [0.16\n  template: ::\n")
+    run = ruby_rules(tmp_path, bad, "kit('M1.a')")
+    assert run.returncode != 0
+    assert "garbled" in run.stderr
+
+
+def test_ruby_missing_table_fails(tmp_path):
+    run = ruby_rules(tmp_path, tmp_path / "none.yaml", "kit('M1.a')")
+    assert run.returncode != 0
+    assert "cannot read" in run.stderr
+
+
+# ----------------------------------------------------------------------------
+# Every template value comes from the table
+# ----------------------------------------------------------------------------
+def test_template_has_no_numbers_of_its_own():
+    code = []
+    for line in TEMPLATE.read_text().splitlines():
+        line = re.sub(r"'[^']*'|\"[^\"]*\"", "''", line)
+        code.append(line.split("#", 1)[0])
+    numbers = re.findall(r"(?<![\w.])\d+(?:\.\d+)?(?:e-?\d+)?(?![\w])", "\n".join(code))
+    assert set(numbers) <= {"0", "1", "2", "2.0"}, sorted(set(numbers))
+
+
+def test_template_keys_exist():
+    rules = Rules()
+    text = TEMPLATE.read_text()
+    for name in set(re.findall(r"tpl\('([^']+)'\)", text)):
+        rules.template(name)
+    for name in set(re.findall(r"kit\('([^']+)'\)", text)):
+        rules.kit(name)
+    for name in set(re.findall(r"(?:rect|layer)\('([A-Za-z0-9.]+)'", text)):
+        if name[0].isupper() or name in ("pSD", "nSD", "prBoundary"):
+            rules.layer(name)
+
+
+# ----------------------------------------------------------------------------
+# The template follows from the kit rules and the hardening rules
+# ----------------------------------------------------------------------------
+def close(a, b):
+    return abs(a - b) < 1e-9
+
+
+def test_template_follows_kit_rules():
+    r = Rules()
+    t = r.template
+    k = r.kit
+    h = r.hardening
+    tap = t("tap_half_height")
+    row = t("row_height")
+
+    assert close(row, 13 * t("track_pitch"))
+    assert close(t("nfet_bottom"), t("psd_tap_half_height") + k("pSD.j1"))
+    assert close(t("psd_top"), row - tap - k("pSD.d1"))
+    assert close(t("pfet_top"), t("psd_top") - k("pSD.i1"))
+    assert close(t("nwell_bottom"), t("nfet_top") + k("NW.d1"))
+    assert close(t("nwell_top"), row + tap + k("NW.e1"))
+    assert close(t("tgo_bottom"), -(tap + k("TGO.a")))
+    assert close(t("tgo_top"), row + tap + k("TGO.a"))
+    assert close(t("psd_tap_half_height"), tap + k("pSD.c1"))
+    assert t("pfet_bottom") >= t("nwell_bottom") + k("NW.c1") - 1e-9
+    assert t("nwell_bottom") >= tap + k("NW.f1") - 1e-9
+    assert t("activ_edge_space") >= k("pSD.c") - 1e-9
+    assert t("pin_width") >= k("V1.a") + 2 * k("V1.c") - 1e-9
+    assert close(t("gate_length"), max(k("Gat.a3"), k("Gat.a4")))
+
+    assert t("pfet_bottom") - t("nfet_top") >= h("HR.NP") - 1e-9
+    assert t("nfet_top") - tap <= h("HR.TAP") + 1e-9
+    assert (row - tap) - t("pfet_bottom") <= h("HR.TAP") + 1e-9

@@ -1,0 +1,172 @@
+# ============================================================================
+# test_thmn.py  THmn definition against hand-written sequences
+# ============================================================================
+
+import pytest
+
+from wudrel import thmn
+
+
+def run(cell, state, steps):
+    pins = thmn.lookup(cell).pins
+    outputs = []
+    for levels in steps:
+        state = thmn.next_state(cell, state, dict(zip(pins, levels)))
+        outputs.append(state)
+    return outputs
+
+
+def check(cell, state, sequence):
+    steps = [levels for levels, _ in sequence]
+    expected = [output for _, output in sequence]
+    assert run(cell, state, steps) == expected
+
+
+# ----------------------------------------------------------------------------
+# Cell table
+# ----------------------------------------------------------------------------
+def test_pins_follow_library():
+    pins = {name: cell.pins + (cell.output,) for name, cell in thmn.CELLS.items()}
+    assert pins == {
+        "wd_th12_1":  ("A", "B", "X"),
+        "wd_th12i_1": ("A", "B", "Y"),
+        "wd_th22_1":  ("A", "B", "X"),
+        "wd_th22n_1": ("A", "B", "RST", "X"),
+        "wd_th33n_1": ("A", "B", "C", "RST", "X"),
+        "wd_th23_1":  ("A", "B", "C", "X"),
+    }
+
+
+def test_thresholds():
+    for cell in thmn.CELLS.values():
+        assert 1 <= cell.m <= cell.n == len(cell.inputs)
+    assert [name for name, cell in thmn.CELLS.items() if not cell.hysteresis] == [
+        "wd_th12_1", "wd_th12i_1"]
+
+
+@pytest.mark.parametrize("name", sorted(thmn.CELLS))
+def test_both_states_reachable(name):
+    assert thmn.reachable_states(name) == (0, 1)
+
+
+# ----------------------------------------------------------------------------
+# Hysteresis cells
+# ----------------------------------------------------------------------------
+def test_th22():
+    check("wd_th22_1", 0, [
+        ((0, 0), 0),
+        ((1, 0), 0),
+        ((1, 1), 1),
+        ((0, 1), 1),    # partial NULL holds
+        ((0, 0), 0),
+        ((0, 1), 0),    # partial DATA holds
+        ((1, 1), 1),
+        ((1, 0), 1),
+        ((0, 0), 0),
+    ])
+
+
+def test_th22n():
+    # pins A B RST
+    check("wd_th22n_1", 1, [
+        ((0, 0, 1), 0),
+        ((1, 1, 1), 0),    # reset wins over DATA
+        ((1, 1, 0), 1),
+        ((1, 0, 0), 1),    # partial NULL holds
+        ((0, 0, 0), 0),
+        ((1, 0, 0), 0),    # half a DATA wavefront
+        ((1, 0, 1), 0),    # reset in the middle of it
+        ((1, 1, 1), 0),
+        ((1, 1, 0), 1),    # reset released with DATA complete
+        ((0, 1, 0), 1),
+        ((0, 1, 1), 0),    # reset during a partial NULL
+        ((0, 1, 0), 0),
+        ((1, 1, 0), 1),
+    ])
+
+
+def test_th33n():
+    # pins A B C RST
+    check("wd_th33n_1", 0, [
+        ((1, 0, 0, 0), 0),
+        ((1, 1, 0, 0), 0),
+        ((1, 1, 1, 0), 1),
+        ((0, 1, 1, 0), 1),
+        ((0, 0, 1, 0), 1),    # one input left holds
+        ((0, 0, 0, 0), 0),
+        ((0, 1, 1, 0), 0),
+        ((1, 1, 1, 1), 0),    # reset in the middle of DATA
+        ((1, 1, 1, 0), 1),
+        ((1, 0, 1, 1), 0),
+        ((1, 0, 1, 0), 0),
+    ])
+
+
+def test_th23():
+    check("wd_th23_1", 0, [
+        ((0, 0, 1), 0),
+        ((0, 1, 1), 1),    # two of three assert
+        ((0, 1, 0), 1),
+        ((1, 0, 0), 1),
+        ((0, 0, 0), 0),
+        ((1, 0, 0), 0),
+        ((1, 0, 1), 1),
+        ((1, 1, 1), 1),
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Cells without hysteresis
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("state", [0, 1])
+def test_th12(state):
+    check("wd_th12_1", state, [
+        ((0, 0), 0),
+        ((1, 0), 1),
+        ((0, 1), 1),
+        ((1, 1), 1),
+        ((0, 0), 0),
+    ])
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_th12i(state):
+    check("wd_th12i_1", state, [
+        ((0, 0), 1),
+        ((1, 0), 0),
+        ((0, 1), 0),
+        ((1, 1), 0),
+        ((0, 0), 1),
+    ])
+
+
+def test_th12_ignores_state():
+    for state in (0, 1, None):
+        assert thmn.next_state("wd_th12_1", state, {"A": 0, "B": 0}) == 0
+
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+def test_unknown_cell():
+    with pytest.raises(thmn.ThmnError, match="unknown cell 'nokit_th99'"):
+        thmn.next_state("nokit_th99", 0, {"A": 0, "B": 0})
+    with pytest.raises(thmn.ThmnError, match="nokit_th99"):
+        thmn.reachable_states("nokit_th99")
+
+
+@pytest.mark.parametrize("inputs", [
+    {"A": 1},
+    {"A": 1, "B": 1},
+    {"A": 1, "B": 1, "RST": 0, "C": 0},
+])
+def test_pins_must_match(inputs):
+    with pytest.raises(thmn.ThmnError, match="do not match pins"):
+        thmn.next_state("wd_th22n_1", 0, inputs)
+
+
+def test_unknown_level():
+    with pytest.raises(thmn.ThmnError, match="input B is 'x'"):
+        thmn.next_state("wd_th22_1", 0, {"A": 1, "B": "x"})
+    with pytest.raises(thmn.ThmnError, match="state is None"):
+        thmn.next_state("wd_th22_1", None, {"A": 1, "B": 0})

@@ -1,0 +1,253 @@
+# ============================================================================
+# verilog.py  Verilog models of the library cells
+# ============================================================================
+
+import argparse
+import sys
+from itertools import product
+from pathlib import Path
+
+from wudrel import thmn
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT_DIR = ROOT / "build" / "verilog"
+EMPTY_CELLS = ("wd_tap",)
+X = "x"
+SYMBOLS = {
+    frozenset({0}):       "0",
+    frozenset({1}):       "1",
+    frozenset({X}):       "x",
+    frozenset({0, 1}):    "b",
+    frozenset({0, 1, X}): "?",
+}
+HOLD = "-"
+ENTRIES = (0, 1, X, HOLD)
+ANY = frozenset({0, 1, X})
+
+
+class VerilogError(Exception):
+    pass
+
+
+def library():
+    return sorted(thmn.CELLS) + sorted(EMPTY_CELLS)
+
+
+# ----------------------------------------------------------------------------
+# Three-valued function
+# ----------------------------------------------------------------------------
+def resolve(cell, state, inputs):
+    # An x stands for either level, so the output is definite only when every
+    # choice of the unknown levels gives the same value.
+    states = (0, 1) if state == X else (state,)
+    choices = [(0, 1) if inputs[pin] == X else (inputs[pin],) for pin in cell.pins]
+    outcomes = {
+        thmn.next_state(cell, before, dict(zip(cell.pins, levels)))
+        for before in states
+        for levels in product(*choices)
+    }
+    return outcomes.pop() if len(outcomes) == 1 else X
+
+
+# ----------------------------------------------------------------------------
+# UDP table
+# ----------------------------------------------------------------------------
+def udp_pins(cell):
+    return ((cell.reset,) if cell.reset else ()) + cell.inputs
+
+
+def udp_rows(cell):
+    # Every (input levels, state) point accepts its output value, and also
+    # "-" where that value equals the state. Rows are taken greedily, the one
+    # covering most open points first. Rows may overlap only where they give
+    # the same entry, so no two rows ever conflict. Rows that hold for every
+    # state are taken first, because they read as the function of the cell.
+    pins = udp_pins(cell)
+    points = list(product(*[(0, 1, X)] * (len(pins) + 1)))
+    accepts = {entry: 0 for entry in ENTRIES}
+    for index, point in enumerate(points):
+        *levels, state = point
+        output = resolve(cell, state, dict(zip(pins, levels)))
+        accepts[output] |= 1 << index
+        if output == state:
+            accepts[HOLD] |= 1 << index
+
+    within = [{symbol: sum(1 << index for index, point in enumerate(points)
+                           if point[column] in symbol)
+               for symbol in SYMBOLS}
+              for column in range(len(pins) + 1)]
+    candidates = []
+    for columns in product(SYMBOLS, repeat=len(pins) + 1):
+        mask = (1 << len(points)) - 1
+        for column, symbol in enumerate(columns):
+            mask &= within[column][symbol]
+        candidates += [(columns, entry, mask) for entry in ENTRIES
+                       if mask & ~accepts[entry] == 0]
+
+    rows = []
+    open_points = (1 << len(points)) - 1
+    taken = {entry: 0 for entry in ENTRIES}
+    while open_points:
+        best = None
+        for columns, entry, mask in candidates:
+            clash = any(taken[other] & mask for other in ENTRIES if other != entry)
+            score = (columns[-1] == ANY, (mask & open_points).bit_count())
+            if not clash and score[1] and (best is None or score > best[0]):
+                best = (score, columns, entry, mask)
+        _, columns, entry, mask = best
+        rows.append(columns + (entry,))
+        taken[entry] |= mask
+        open_points &= ~mask
+    return rows
+
+
+def table_lines(cell):
+    pins = udp_pins(cell)
+    widths = [max(len(pin), 1) for pin in pins]
+    heading = " ".join(pin.ljust(size) for pin, size in zip(pins, widths))
+    lines = [f"\t// {heading} : Q : Q+"]
+
+    for row in udp_rows(cell):
+        row = tuple(SYMBOLS[column] for column in row[:-1]) + (str(row[-1]),)
+        inputs = " ".join(symbol.ljust(size) for symbol, size in zip(row, widths))
+        lines.append(f"\t   {inputs} : {row[-2]} : {row[-1]};")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Model text
+# ----------------------------------------------------------------------------
+def describe(name):
+    if name in EMPTY_CELLS:
+        return "tap cell, no logic"
+    cell = thmn.lookup(name)
+    words = f"TH{cell.m}{cell.n}"
+    if cell.inverting:
+        words = "inverting " + words
+    if cell.hysteresis:
+        words += " with hysteresis"
+    if cell.reset:
+        words += ", reset to 0"
+    return words
+
+
+def primitive(cell):
+    udp = f"{cell.name}_udp"
+    pins = ", ".join(udp_pins(cell))
+    # Yosys cannot parse UDPs, so it reads the primitive as a black box of
+    # the same ports.
+    return [
+        "`ifdef YOSYS",
+        "(* blackbox *)",
+        f"module {udp} (Q, {pins});",
+        "\toutput Q;",
+        f"\tinput {pins};",
+        "endmodule",
+        "`else",
+        f"primitive {udp} (Q, {pins});",
+        "\toutput Q;",
+        "\treg Q;",
+        f"\tinput {pins};",
+        "",
+        "\ttable",
+        *table_lines(cell),
+        "\tendtable",
+        "endprimitive",
+        "`endif",
+        "",
+    ]
+
+
+def declarations(cell):
+    return [
+        f"\tinput {', '.join(cell.pins)};",
+        f"\toutput {cell.output};",
+    ]
+
+
+def function(cell):
+    if cell.hysteresis:
+        pins = ", ".join((cell.output,) + udp_pins(cell))
+        statement = f"{cell.name}_udp u0 ({pins});"
+    elif cell.reset is None and cell.m in (1, cell.n):
+        gate = ("or" if cell.m == 1 else "and")
+        gate = ("n" if cell.inverting else "") + gate
+        statement = f"{gate} ({', '.join((cell.output,) + cell.inputs)});"
+    else:
+        raise VerilogError(f"{cell.name}: no gate for TH{cell.m}{cell.n} without hysteresis")
+    return ["\t// Function", f"\t{statement}"]
+
+
+# Parts of the module body in order, separated by blank lines. A specify
+# block belongs after the function, as in the kit's own models.
+SECTIONS = (declarations, function)
+
+
+def model(name):
+    if name in EMPTY_CELLS:
+        ports, body, udp = "", [], []
+    else:
+        cell = thmn.lookup(name)
+        ports = ", ".join(cell.pins + (cell.output,))
+        body = []
+        for section in SECTIONS:
+            body += [""] + section(cell)
+        udp = primitive(cell) if cell.hysteresis else []
+
+    rule = "// " + "=" * 76
+    lines = [
+        rule,
+        f"// {name}.v  Model of {name} ({describe(name)})",
+        rule,
+        "// Generated by wudrel/verilog.py. Do not edit, because the next build",
+        "// overwrites this file.",
+        "",
+        "`timescale 1ns/1ps",
+        "",
+        *udp,
+        "`celldefine",
+        f"module {name} ({ports});",
+        *body,
+        "",
+        "endmodule",
+        "`endcelldefine",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def write(names, out_dir):
+    unknown = [name for name in names if name not in library()]
+    if unknown:
+        raise VerilogError(f"unknown cell {', '.join(repr(name) for name in unknown)} "
+                           f"(library cells: {', '.join(library())})")
+    texts = {name: model(name) for name in names}
+
+    out_dir = Path(out_dir)
+    try:
+        out_dir.mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            (out_dir / f"{name}.v").write_text(text, encoding="ascii")
+    except OSError as err:
+        raise VerilogError(f"{err.filename or out_dir}: cannot write model ({err.strerror})") from err
+    return [out_dir / f"{name}.v" for name in names]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wudrel.verilog",
+                                     description="Write the Verilog model of each cell.")
+    parser.add_argument("--out-dir", type=Path, default=OUT_DIR)
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    args = parser.parse_args(argv)
+    try:
+        write(args.cells, args.out_dir)
+    except VerilogError as err:
+        print(f"wudrel.verilog: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
