@@ -121,8 +121,9 @@ The findings are listed below.
        budget has rows for the clean runs and the fault builds, bisection
        windows are 6 ns, and the injection and fault steps start first. The
        2-core figure stays open until measured.
-     - Step times printed by .ci/run (not built yet), and a timed 2-core run
-       with the demonstrator, steps 7 and 8 (not built yet).
+     - Step times printed by .ci/run, in place for the steps built so far,
+       and a timed 2-core run with the demonstrator, steps 7 and 8 (not
+       built yet).
    * - DR8
      - An OpenROAD probe on the kit's LEF, made while planning, showed that
        initialize_floorplan cuts and rebuilds rows at every voltage domain
