@@ -18,7 +18,7 @@ MP2 Z X p2 VDD sg13_hv_pmos m=1 w=1.6u l=450.00n ng=1
 MP3 p2 A VDD VDD sg13_hv_pmos m=1 w=1.6u l=450.00n ng=1
 MP4 p2 B VDD VDD sg13_hv_pmos m=1 w=1.6u l=450.00n ng=1
 
-* output stage, X = !(Z + RST)
+* output stage, X = !(Z + RST); while RST is high, Z follows !(A.B)
 MN5 X Z VSS VSS sg13_hv_nmos m=1 w=0.88u l=450.00n ng=1
 MN6 X RST VSS VSS sg13_hv_nmos m=1 w=0.88u l=450.00n ng=1
 MP5 p3 Z VDD VDD sg13_hv_pmos m=1 w=1.3u l=450.00n ng=1

@@ -4,7 +4,8 @@
 #
 # Storage node Z is set low by A.B, reset high by !A.!B, held low by
 # X.(A+B) and held high by !X.(!A+!B). The output stage is an inverter of Z
-# with a series PMOS and a parallel NMOS on RST, so X = !(Z + RST).
+# with a series PMOS and a parallel NMOS on RST, so X = !(Z + RST). While RST
+# is high, X = 0 turns on the hold0 path and Z follows !(A.B).
 #
 # Columns, left to right:
 #   output  N  VSS [RST] X  [Z] VSS      P  X  [RST] p3 [Z] VDD
@@ -106,13 +107,16 @@ cell.port('A', cell.site_centre(9), cell.track(5))
 cell.line('B', cell.track(7), core.gate_centre(0), core.gate_centre(4), pin)
 cell.port('B', cell.site_centre(9), cell.track(7))
 
-# RST pad covers a Via1 landing on the first site centre
+# RST pad with Via1 landings on the first two Metal2 tracks
 rst = cell.track(4)
 cell.contact(out.gate_centre(0), rst)
-landing = cell.kit('V1.a') / 2.0 + cell.kit('V1.c')
-pad_half = cell.area_length(2 * landing) / 2.0
-cell.wire('RST', cell.site_centre(1) - landing, rst - pad_half,
-          cell.site_centre(1) + landing, rst + pad_half)
+side = cell.kit('V1.a') / 2.0 + cell.kit('V1.c')
+cap = cell.kit('V1.a') / 2.0 + cell.kit('V1.c1')
+pad_half = cell.area_length(2 * side) / 2.0
+cell.wire('RST', cell.site_centre(1) - side, rst - pad_half,
+          cell.site_centre(1) + side, rst + pad_half)
+cell.wire('RST', cell.site_centre(0) - cap, rst - side,
+          cell.site_centre(1) + side, rst + side)
 cell.port('RST', cell.site_centre(1), rst)
 
 cell.finish(Wudrel.out_dir)
