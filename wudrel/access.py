@@ -4,20 +4,14 @@
 
 import argparse
 import sys
-from fractions import Fraction
 from pathlib import Path
 
+from wudrel.lef import SUPPLIES, exact
 from wudrel.rules import RuleError, Rules
-
-SUPPLIES = ("VDD", "VSS")
 
 
 class AccessError(Exception):
     pass
-
-
-def exact(value):
-    return Fraction(str(value))
 
 
 # ----------------------------------------------------------------------------

@@ -8,8 +8,8 @@ from itertools import product
 from pathlib import Path
 
 from wudrel import thmn
+from wudrel.rules import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 OUT_DIR = ROOT / "build" / "verilog"
 EMPTY_CELLS = ("wd_tap",)
 X = "x"
