@@ -9,16 +9,20 @@ CONFIG  := signoff/wudrel.toml
 
 CELLS   := wd_tap wd_th22n_1
 LOGIC   := wd_th22n_1
+CORNERS := typ_3p30V_25C slow_3p00V_125C
+TYPICAL := build/lib/wudrel_typ_3p30V_25C.lib
 
-GDS     := $(CELLS:%=build/gds/%.gds)
-LEF     := $(CELLS:%=build/lef/%.lef) build/lef/wd_site.lef
-VERILOG := $(CELLS:%=build/verilog/%.v)
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef) build/lef/wd_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB       := $(CORNERS:%=build/lib/wudrel_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 
 # elapsed seconds of a recipe, printed as "time: STEP N s"
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout views lef extract verilog update-views check pytest signoff test clean
+.PHONY: all layout views lef extract lib verilog update-views check pytest signoff test clean
 
 all: views
 
@@ -34,24 +38,33 @@ build/gds/%.gds: layout/%.rb layout/template.rb rules/sg13g2_hv.yaml
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
-views: lef extract verilog
+views: lef extract lib verilog
 
 lef: $(LEF)
 
 $(LEF) &: $(GDS) $(CELLS:%=cdl/%.cdl) wudrel/lef.py rules/sg13g2_hv.yaml
 	$(PYTHON) -m wudrel.lef --gds-dir build/gds --cdl-dir cdl --out-dir build/lef $(CELLS)
 
-extract: $(GDS)
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cdl/%.cdl)
 	$(SIGNOFF) extract $(CONFIG)
+
+# Characterisation: one ngspice session per cell and corner, on nproc workers
+lib: $(LIB)
+
+$(LIB) &: $(EXTRACTED) $(LEF) wudrel/char.py wudrel/liberty.py wudrel/thmn.py $(CONFIG) signoff/wudrel.limits.toml
+	@$(call timed,char,$(PYTHON) -m wudrel.char --out-dir build/lib $(CELLS))
 
 verilog: $(VERILOG)
 
-$(VERILOG) &: wudrel/verilog.py wudrel/thmn.py
-	$(PYTHON) -m wudrel.verilog --out-dir build/verilog $(CELLS)
+$(VERILOG) &: $(TYPICAL) wudrel/verilog.py wudrel/thmn.py wudrel/liberty.py
+	$(PYTHON) -m wudrel.verilog --liberty $(TYPICAL) --out-dir build/verilog $(CELLS)
 
 update-views: views
-	mkdir -p lef verilog
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from wudrel.rules import ROOT, TABLE, RuleError, Rules
+from wudrel.rules import ROOT, TABLE, RuleError, Rules, shown
 
 SITE_FILE = "wd_site.lef"
 CLASSES = {
@@ -42,15 +42,6 @@ class LefError(Exception):
 
 def exact(value):
     return Fraction(str(value))
-
-
-def shown(path):
-    """Path for a file header, relative to the repository so that every clone writes the same bytes."""
-    resolved = Path(path).resolve()
-    try:
-        return resolved.relative_to(ROOT).as_posix()
-    except ValueError:
-        return resolved.name
 
 
 def on_grid(value, grid):

@@ -15,6 +15,16 @@ class RuleError(Exception):
     pass
 
 
+def shown(path):
+    """Path for a file header or a message, relative to the repository, so that
+    every clone writes the same bytes; a file outside it is named alone."""
+    resolved = Path(path).resolve()
+    try:
+        return resolved.relative_to(ROOT).as_posix()
+    except ValueError:
+        return resolved.name
+
+
 class Rules:
     def __init__(self, path=TABLE):
         self.path = Path(path)

@@ -1,0 +1,388 @@
+# ============================================================================
+# test_char.py  Characteriser: output reader, picks, bends, set-up, states
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import synthetic_figures
+from wudrel import char, liberty, thmn
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+CELL = "wd_th22n_1"
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+LOG = """\
+Reference value :  3.47600e-09
+d3                  =  3.838999e-10 targ=  2.033900e-09 trig=  1.650000e-09
+l3                  =  1.923677e-09
+cq3                 =  -1.23276e-13 from=  9.00000e-10 to=  6.00000e-09
+g0gap = 1.625E-10
+"""
+
+
+def test_output_values():
+    values = char.parse_output(LOG, {"d3", "l3", "cq3", "g0gap"})
+    assert values == {"d3": 3.838999e-10, "l3": 1.923677e-09, "cq3": -1.23276e-13, "g0gap": 1.625e-10}
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(char.CharError, match="no measurement u3"):
+        char.parse_output(LOG, {"d3", "u3"})
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  u3  trig(TARG) : out of interval",
+    " meas tran u3 when v(x)=2.64 td=1e-9 rise=1 failed!",
+])
+def test_failed_measurement_fails(line):
+    with pytest.raises(char.CharError, match="measurement u3 failed"):
+        char.parse_output(LOG + line + "\nu3 = 1e-9\n", {"d3", "u3"})
+
+
+@pytest.mark.parametrize("value", ["3.8389e-1x0", "nan", "inf", "--"])
+def test_garbled_number_fails(value):
+    with pytest.raises(char.CharError, match="measurement u3 is"):
+        char.parse_output(LOG + f"u3 = {value}\n", {"u3"})
+
+
+def test_value_printed_twice_fails():
+    with pytest.raises(char.CharError, match="printed 2 times"):
+        char.parse_output(LOG + "d3 = 1e-10\n", {"d3"})
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xdut", "doAnalyses: TRAN:  Timestep too small"])
+def test_ngspice_error_fails(line):
+    with pytest.raises(char.CharError, match=line.split(":")[-1].strip()):
+        char.parse_output(LOG + line + "\n", {"d3"})
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("values, index", [([300e-12, 400e-12], 1), ([400e-12, 300e-12], 0),
+                                           ([1e-12, 5e-12, 3e-12], 1), ([2e-12, 2e-12], 0)])
+def test_slowest_picks_the_largest(values, index):
+    assert char.slowest(values) == index
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, math.nan]])
+def test_slowest_of_nothing_fails(values):
+    with pytest.raises(char.CharError):
+        char.slowest(values)
+
+
+def test_tables_take_the_slowest_side_state_in_both_orders():
+    figures = synthetic_figures(CELL)
+    arc, = [arc for arc in char.arcs(CELL) if (arc.related, arc.edge) == ("RESET_B", "fall")]
+    assert len(arc.cases) == 4
+    first, second = (char.SLEWS[2], char.LOADS[3]), (char.SLEWS[4], char.LOADS[1])
+    for (slew, load), slow in ((first, 0), (second, 3)):
+        for at in range(4):
+            point = figures["points"]["arc", "RESET_B", "fall", at, slew, load]
+            point["delay"] = 500e-12 if at == slow else 300e-12 + at * 1e-12
+            point["slew"] = 90e-12 if at == slow else 100e-12
+            point["energy"] = (50 + at) * 1e-15
+    result, = [entry for entry in char.tables(figures)["arcs"] if (entry["related"], entry["edge"]) == ("RESET_B", "fall")]
+    for (i, j), slow in (((2, 3), 0), ((4, 1), 3)):
+        assert result["delay"][i][j] == 500e-12
+        assert result["side"][i][j] == slow
+        assert result["energy"][i][j] == pytest.approx((50 + slow) * 1e-15)
+        assert result["slew"][i][j] == 100e-12      # the largest slew, from another side state
+
+
+# ----------------------------------------------------------------------------
+# Sharp bends
+# ----------------------------------------------------------------------------
+AXES = ((0.1e-9, 0.2e-9, 0.3e-9), (1e-15, 2e-15, 3e-15))
+
+
+def bent(share):
+    """A table whose middle entry on the slew axis leaves the chord by share of the limit."""
+    floor = char.BEND_FLOOR + AXES[0][1] / 4
+    chord = 400e-12
+    # |y - chord| = share * BEND * (y + floor), solved for y above the chord
+    y = (chord + share * char.BEND * floor) / (1 - share * char.BEND)
+    return [[300e-12] * 3, [y, 400e-12, 400e-12], [500e-12] * 3]
+
+
+def test_bend_just_past_the_limit_is_found():
+    assert char.bends(bent(1.001), AXES) == {(0, 1)}
+
+
+def test_bend_just_inside_the_limit_is_not_found():
+    assert char.bends(bent(0.999), AXES) == set()
+
+
+def test_straight_table_has_no_bend():
+    table = [[(100 + 30 * i + 7 * j) * 1e-12 for j in range(3)] for i in range(3)]
+    assert char.bends(table, AXES) == set()
+
+
+def test_bend_on_the_load_axis():
+    table = [[300e-12, 300e-12, 300e-12], [300e-12, 600e-12, 300e-12], [300e-12, 300e-12, 300e-12]]
+    assert char.bends(table, AXES) == {(0, 1), (1, 1)}
+
+
+def test_table_that_misfits_its_index_fails():
+    with pytest.raises(char.CharError, match="does not fit"):
+        char.bends([[1e-12] * 3] * 2, AXES)
+
+
+def test_refined_axes_get_midpoints():
+    slews, loads = char.refined(AXES, {(0, 1)})
+    assert slews == pytest.approx((0.1e-9, 0.15e-9, 0.2e-9, 0.25e-9, 0.3e-9))
+    assert loads == AXES[1]
+
+
+# ----------------------------------------------------------------------------
+# Configuration, kit and netlist
+# ----------------------------------------------------------------------------
+def config(tmp_path, text):
+    path = tmp_path / "char.toml"
+    path.write_text(text)
+    return path
+
+
+CORNER = '[[corner]]\nname = "typ_3p30V_25C"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n'
+
+
+def run_char(*words):
+    return subprocess.run([sys.executable, "-m", "wudrel.char", *map(str, words)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_project_configuration_has_both_corners():
+    setup = char.read_config()
+    assert setup.kit == "ihp-sg13g2"
+    assert setup.corners["typ_3p30V_25C"] == liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
+    assert setup.corners["slow_3p00V_125C"] == liberty.Corner("slow_3p00V_125C", "ss", 3.0, 125.0)
+
+
+def test_kit_not_on_the_machine_fails(tmp_path):
+    path = config(tmp_path, 'kit = "nokit"\n' + CORNER)
+    result = run_char("--config", path, "--run-dir", tmp_path / "run", "--out-dir", tmp_path / "lib", CELL)
+    assert result.returncode == 1
+    assert "kit 'nokit' is not on this machine" in result.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+def test_kit_without_corner_models_fails(tmp_path, monkeypatch):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(char.CharError, match="kit 'nokit' has no thick-oxide corner models"):
+        char.find_kit("nokit")
+
+
+def test_no_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(char.CharError, match="PDK_ROOT is not set"):
+        char.find_kit("ihp-sg13g2")
+
+
+def test_undefined_corner_fails(tmp_path):
+    result = run_char("--corner", "fast_3p60V_m40C", "--run-dir", tmp_path / "run", "--out-dir", tmp_path / "lib", CELL)
+    assert result.returncode == 1
+    assert "corner 'fast_3p60V_m40C' is not defined in signoff/wudrel.toml" in result.stderr
+
+
+def test_corner_without_models_section_fails(tmp_path):
+    setup = char.read_config(config(tmp_path, 'kit = "ihp-sg13g2"\n' + CORNER.replace('"tt"', '"nokit"')))
+    kit = char.find_kit(setup.kit)
+    with pytest.raises(char.CharError, match="has no section mos_nokit"):
+        char.section(kit, setup.corners["typ_3p30V_25C"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ('kit = "ihp-sg13g2"\n[[corner]\n', "garbled configuration"),
+    (CORNER, "names 0 kits"),
+    ('kit = "ihp-sg13g2"\n' + CORNER.replace("vdd = 3.3\n", ""), "has no vdd"),
+    ('kit = "ihp-sg13g2"\n' + CORNER.replace("vdd = 3.3", 'vdd = "high"'), "not a number"),
+    ('kit = "ihp-sg13g2"\n', "defines no corner"),
+])
+def test_garbled_configuration_fails(tmp_path, text, message):
+    with pytest.raises(char.CharError, match=message):
+        char.read_config(config(tmp_path, text))
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(char.CharError, match="cannot read the configuration"):
+        char.read_config(tmp_path / "nokit.toml")
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_char("--netlist-dir", tmp_path, "--run-dir", tmp_path / "run", "--out-dir", tmp_path / "lib", CELL)
+    assert result.returncode == 1
+    assert f"there is no extracted netlist of {CELL}" in result.stderr
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    (tmp_path / f"{CELL}.spice").write_text(f".subckt {CELL} A B RST X VDD VSS\n.ends\n")
+    with pytest.raises(char.CharError, match="are not A B RESET_B VDD VSS X"):
+        char.netlist(CELL, tmp_path)
+
+
+def test_netlist_without_storage_node_fails(tmp_path):
+    (tmp_path / f"{CELL}.spice").write_text(
+        f".subckt {CELL} A B RESET_B X VDD VSS\nX0 X A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    with pytest.raises(char.CharError, match="no storage node Z"):
+        char.netlist(CELL, tmp_path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(char.CharError, match="cannot read the LEF of wd_tap"):
+        char.area("wd_tap", tmp_path)
+
+
+def test_unknown_cell_fails(tmp_path):
+    result = run_char("--run-dir", tmp_path / "run", "nokit_th99")
+    assert result.returncode == 1
+    assert "unknown cell 'nokit_th99'" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Arcs, side states and races from the THmn definition
+# ----------------------------------------------------------------------------
+def test_th22n_arcs():
+    found = {(arc.related, arc.edge): arc for arc in char.arcs(CELL)}
+    assert sorted(found) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise"),
+                             ("RESET_B", "fall"), ("RESET_B", "rise")]
+    assert {arc.sense for arc in found.values()} == {"positive_unate"}
+    assert found["RESET_B", "fall"].kind == "clear"
+    assert found["RESET_B", "rise"].kind == "combinational"
+    sides = {case.before for case in found["RESET_B", "fall"].cases}
+    assert sides == {char.Node(levels, 1) for levels in ((1, 1, 1), (0, 1, 1), (1, 0, 1))}
+    assert {case.before for case in found["A", "rise"].cases} == {char.Node((0, 1, 1), 0)}
+    assert {case.before for case in found["A", "fall"].cases} == {char.Node((1, 0, 1), 1)}
+    assert {case.before for case in found["RESET_B", "rise"].cases} == {char.Node((1, 1, 0), 0)}
+
+
+def test_ways_shortest_first_and_at_most_two():
+    cell = thmn.lookup(CELL)
+    paths, moves = char.explore(cell)
+    for node in paths:
+        found = char.ways(cell, node, paths, moves)
+        assert found[0] == paths[node]
+        assert 1 <= len(found) <= char.MOST_WAYS
+        assert len({char.arrival(path) for path in found}) == len(found)
+        for path in found:
+            assert path[-1] == node.levels
+
+
+@pytest.mark.parametrize("name", sorted(thmn.CELLS))
+def test_every_output_change_has_an_arc(name):
+    cell = thmn.lookup(name)
+    paths, moves = char.explore(cell)
+    covered = {(case.before, case.pin) for arc in char.arcs(cell) for case in arc.cases}
+    changes = {(node, pin) for (node, pin), after in moves.items() if node.output != after.output}
+    assert covered == changes
+
+
+def test_th22n_races():
+    races = char.races(CELL)
+    assert [(race.kind, race.related, race.related_edge, race.output) for race in races] == [
+        ("recovery", "A", "fall", 1), ("removal", "A", "fall", 0),
+        ("recovery", "B", "fall", 1), ("removal", "B", "fall", 0)]
+    assert {race.start for race in races} == {char.Node((1, 1, 0), 0)}
+
+
+def test_no_races_without_reset():
+    assert char.races("wd_th22_1") == []
+
+
+def test_th22n_leakage_states():
+    whens = [when for _, when in char.leakage_states(CELL)]
+    assert len(whens) == 10
+    assert "!A & B & RESET_B & X" in whens and "!A & B & RESET_B & !X" in whens
+    assert "A & B & !RESET_B & X" not in whens
+
+
+# ----------------------------------------------------------------------------
+# Checks on measured figures
+# ----------------------------------------------------------------------------
+def test_bracket_that_does_not_hold_the_limit_fails():
+    race = char.races(CELL)[0]
+    names = {"elo": "elo", "ehi": "ehi", "gap": "gap"}
+    key = (0, char.CONSTRAINT_SLEWS[0], char.CONSTRAINT_SLEWS[0])
+    good = {"elo": 0.0, "ehi": 1.0, "gap": 1.6e-10}
+    assert char.constraint_figures(thmn.lookup(CELL), [race], {key: names}, good, "log") == {
+        f"0 {key[1]:.6g} {key[2]:.6g}": 1.6e-10}
+    for low, high in ((1.0, 1.0), (0.0, 0.0)):
+        with pytest.raises(char.CharError, match="does not hold the limit"):
+            char.constraint_figures(thmn.lookup(CELL), [race], {key: names},
+                                    dict(good, elo=low, ehi=high), "log")
+
+
+def test_run_that_has_not_settled_fails():
+    cell = thmn.lookup(CELL)
+    arc = char.arcs(cell)[0]
+    case = arc.cases[0]
+    names = {key: key for key in ("final", "charge", "charge_end", "input", "input_end", "delay", "upper", "lower")}
+    values = dict.fromkeys(names, 1e-12)
+    corner = liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
+    level = 3.3 * case.after.output
+    for final, ok in ((level + 0.049 * 3.3 * (1 if level == 0 else -1), True),
+                      (level + 0.051 * 3.3 * (1 if level == 0 else -1), False)):
+        values["final"] = final
+        if ok:
+            char.point_figures(cell, corner, case, names, 1e-9, values, ("arc",), False)
+        else:
+            with pytest.raises(char.CharError, match="has not settled|not within"):
+                char.point_figures(cell, corner, case, names, 1e-9, values, ("arc",), False)
+
+
+def test_state_lost_at_the_operating_point_fails():
+    cell = thmn.lookup(CELL)
+    states = char.leakage_states(cell)[:1]
+    corner = liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
+    assert char.leakage_figures(cell, corner, states, [("p0", "o0")], {"p0": 1e-12, "o0": 0.0}, "log")
+    with pytest.raises(char.CharError, match="lost its output level"):
+        char.leakage_figures(cell, corner, states, [("p0", "o0")], {"p0": 1e-12, "o0": 1.65}, "log")
+
+
+# ----------------------------------------------------------------------------
+# A switch-level NOR2 against a hand calculation
+# ----------------------------------------------------------------------------
+# tests/cases/char/wd_th12i_1.spice stands in for the extracted wd_th12i_1: a
+# pull-up of 20 kohm and a pull-down of 10 kohm that switch when an input
+# crosses mid-rail, 2 fF on Y, 5 fF on A, 3 fF on B and 1 Gohm from VDD to
+# VSS. Delay to 50 % is R C ln 2, slew from 20 % to 80 % is R C ln 4, the
+# supply gives (C_load + 2 fF) VDD^2 for a rise and nothing for a fall.
+def test_switch_nor2_against_hand_calculation(tmp_path):
+    setup = char.read_config()
+    corner = setup.corners["typ_3p30V_25C"]
+    kit = char.find_kit(setup.kit)
+    load = 20e-15
+    grid = ((char.QUICK, 0.1e-9), (char.LOADS[0], load))
+    figures = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, grid)
+    result = char.tables(figures)
+    arcs = {(arc["related"], arc["edge"]): arc for arc in result["arcs"]}
+    assert sorted(arcs) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise")]
+    assert {arc["sense"] for arc in arcs.values()} == {"negative_unate"}
+    vdd, inner = corner.vdd, 2e-15
+    for (pin, edge), arc in arcs.items():
+        ohms = 20e3 if edge == "rise" else 10e3
+        tau = ohms * (load + inner)
+        assert arc["delay"][1][1] == pytest.approx(tau * math.log(2), rel=0.02), (pin, edge)
+        assert arc["slew"][1][1] == pytest.approx(tau * math.log(4), rel=0.02), (pin, edge)
+        # The internal energy is 2 fF x VDD^2 = 21.8 fJ on a rise, after the load's
+        # 218 fJ is taken off, and nothing on a fall. The ideal switch jumps
+        # between time steps, which costs about 1 % of the supply's 240 fJ, so
+        # the bound is 2.5 fJ: a swapped edge, a load taken off twice or half
+        # of it would each miss by 20 fJ or more.
+        internal = inner * vdd ** 2 if edge == "rise" else 0.0
+        assert arc["energy"][1][1] == pytest.approx(internal, abs=2.5e-15), (pin, edge)
+    assert result["capacitance"]["A"] == pytest.approx(5e-15, rel=0.02)
+    assert result["capacitance"]["B"] == pytest.approx(3e-15, rel=0.02)
+    for state in result["leakage"]:
+        assert state["watts"] == pytest.approx(vdd ** 2 / 1e9, rel=0.01), state["when"]
+    assert result["constraints"] == []
