@@ -17,13 +17,13 @@ not built yet is named by what it is and marked so.
 The project contains the cell template (layout/template.rb), the rule table
 (rules/sg13g2_hv.yaml), the THmn definition (wudrel/thmn.py), the layouts of
 wd_tap and of the redrawn wd_th22n_1, and the LEF and Verilog writers
-(wudrel/lef.py, wudrel/verilog.py), each with its tests. signoff's lock, drc,
-abutment, lvs, pex, lef, original and rebuilt checks run on the drawn cells.
-Of the findings in this section, only DR5 is covered today, for the LEF and
-Verilog views, by the [[rebuilt]] pairs that compare lef/ with build/lef/ and
-verilog/ with build/verilog/. Liberty is not built yet and has no pair. The
-step times that DR7 asks for are printed by .ci/run, but the 2-core timing is
-not done.
+(wudrel/lef.py, wudrel/verilog.py), the characteriser and Liberty writer
+(wudrel/char.py, wudrel/liberty.py), each with its tests. signoff's lock,
+drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt
+checks run on the drawn cells. Of the findings in this section, only DR5 is
+covered today, by the [[rebuilt]] pairs that compare lef/, lib/ and verilog/
+with build/. The step times that DR7 asks for are printed by .ci/run, but the
+2-core timing is not done.
 
 The findings and their coverage are listed in the table below.
 
@@ -96,9 +96,8 @@ The findings and their coverage are listed in the table below.
      - Every generator writes under build/, and signoff reads build/. Each
        [[rebuilt]] pair compares a committed folder with build/, and
        ``make update-views`` copies the built views for a commit.
-     - signoff's rebuilt check of lef/ and verilog/ against build/, in place.
-       The Liberty pair and the TH33N model [[fault]] entry are not built
-       yet.
+     - signoff's rebuilt check of lef/, lib/ and verilog/ against build/,
+       in place. The TH33N model [[fault]] entry is not built yet.
    * - DR6
      - A_ODD holds 17 storage nodes. With TDD estimated at 5.7 to 7.5 ns at
        the slow corner, its pulses, the outage and eight cycles after the
@@ -290,8 +289,12 @@ The findings and their coverage are listed below.
        active low (RESET_B) and acts on Z itself, through an NMOS at the
        common foot of the set and hold1 networks and a PMOS from VDD to Z.
        The redrawn wd_th22n_1 is built.
-     - The characterisation of wd_th22n_1 and signoff's arcs check (not
-       built yet).
+     - The characterisation of wd_th22n_1 (doc/library.rst, section 3.1)
+       and signoff's arcs check, which simulates its delay tables again.
+       Into 20 fF at 0.1 ns input slew, X now rises from A in 307 ps and
+       falls in 385 ps at typ_3p30V_25C, and in 469 ps and 591 ps at
+       slow_3p00V_125C. The slow edge is now the fall, which waits for Z to
+       rise through two thick-oxide PMOS in series.
    * - CR2
      - The output devices were 0.88 um (NFET) and 1.30 um (PFET) wide
        against 1.00 um and 1.60 um available, because the gate contacts of

@@ -99,10 +99,153 @@ the highest N+ diffusion, is therefore the same in every cell, and the NWells
 of abutting cells merge into one.
 
 
-2. Cells
+2. Corners and characterisation
+===============================
+
+2.1 Corners
+-----------
+
+Every logic cell is characterised at the two corners of the specification
+(signoff/wudrel.limits.toml), into one Liberty file each. The models are the
+kit's thick-oxide corner models, cornerMOShv.lib, in the section that the
+corner's process names.
+
+=================  =======  =======  ===========  ==============  ===============================
+Corner             Process  VDD (V)  Temp. (C)    Models          Liberty
+=================  =======  =======  ===========  ==============  ===============================
+typ_3p30V_25C      tt       3.30     25           mos_tt          lib/wudrel_typ_3p30V_25C.lib
+slow_3p00V_125C    ss       3.00     125          mos_ss          lib/wudrel_slow_3p00V_125C.lib
+=================  =======  =======  ===========  ==============  ===============================
+
+2.2 Method
+----------
+
+wudrel/char.py characterises each logic cell on build/extracted/CELL.spice,
+the netlist with wiring capacitance that ``signoff extract`` writes, which is
+also the netlist that signoff simulates. Each cell runs at each corner in one
+ngspice session, single-threaded, from a control script that the
+characteriser generates in build/char/CORNER/CELL. The sessions run side by
+side on ``nproc`` workers. Every input is an ideal voltage source with a
+straight ramp, every output drives an ideal capacitor, and the supplies are
+ideal sources at VDD and 0 V.
+
+The arcs come from the THmn definition (wudrel/thmn.py), not from a list
+written by hand. A state is an input vector with the output level. The states
+that a cell can reach are found from the vectors that set the output whatever
+it held before, and every state is entered by its shortest path from such a
+vector. An arc is a pin whose move changes the output, and its side states
+are the states from which that move does so. Each side state is run along its
+shortest path and along at most one more path that enters it by another pin,
+since the two leave different charges on the inner nodes of the stacks. Each
+entry of a delay table is the slowest of these runs, each entry of a slew
+table the largest, and each entry of an energy table comes from the run whose
+delay was taken. For wd_th22n_1 the arcs are:
+
+==================  =======================  ================================  ==========
+Arc                 Timing type and sense    Side states (A B RESET_B, X)      Runs
+==================  =======================  ================================  ==========
+A rise to X rise    combinational, positive  0 1 1, X=0                        2
+A fall to X fall    combinational, positive  1 0 1, X=1                        1
+B rise to X rise    combinational, positive  1 0 1, X=0                        2
+B fall to X fall    combinational, positive  0 1 1, X=1                        1
+RESET_B fall        clear, positive          1 1 1, 0 1 1, 1 0 1, all X=1      4
+to X fall
+RESET_B rise        combinational, positive  1 1 0, X=0 (release with DATA)    2
+to X rise
+==================  =======================  ================================  ==========
+
+The other figures are measured as follows.
+
+- Delay is from the input's crossing of 50 % of VDD to the output's, and slew
+  is the time between the output's crossings of 20 % and 80 %.
+- The internal energy of an output edge is the energy that VDD delivers from
+  the start of the input ramp until the run ends, less the standing current
+  at the end times that span, and, for a rising output, less the load's
+  C x VDD^2. Rise plus fall is then the energy that the cell itself spends
+  in a cycle.
+- The internal energy of an input edge that moves no output is measured the
+  same way and averaged over up to three side states. An input's rise can
+  return charge to VDD through the gate overlap, so its rise energy can be
+  negative. Rise plus fall is the figure to use.
+- Pin capacitance is the charge that the input source delivers over the
+  swing, at 50 ps slew and 2 fF load, averaged over every run that moves the
+  pin, with and without an output edge.
+- Leakage is the power of all sources at a DC operating point of each
+  reachable state, solved for all states side by side with gmin at 1e-15 S.
+  The cell's figure is the mean of its states.
+- Recovery and removal are measured where the release of RESET_B and the
+  fall of a data input race from a state in which their order decides the
+  output. The bisection runs 13 steps from -2 ns to 3 ns and gives the least
+  gap at which the cell ends at the level of the protected order, and, where
+  that level is 0, never reaches mid-rail on the way. It first checks that
+  the order fails at -2 ns and holds at 3 ns, and stops with an error
+  otherwise.
+
+Every run ends after the input edge plus 4 ns and 50 ps per fF of load, and
+the characteriser stops with an error where the output is not within 5 % of
+its rail at that time, where a measurement is missing, failed or not a
+number, and where ngspice reports an error. A table that bends sharply, with
+an entry off the line through its neighbours by more than 10 % of its own
+size (plus 2 ps and a quarter of its slew), gets the midpoints on both sides
+of the bend, measured in a second session. No table of wd_th22n_1 bent so
+sharply in the characterisation of this revision.
+
+The grid and the thresholds are listed below.
+
+=============================  =============================================
+Item                           Value
+=============================  =============================================
+Input slew, 20 % to 80 % (ns)  0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6
+Load (pF)                      0.002, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16
+Constraint slews (ns)          0.05, 0.2, 0.8, for the related and the
+                               constrained pin
+Delay threshold                50 % of VDD, input and output, both edges
+Slew thresholds                20 % and 80 % of VDD, both edges
+max_capacitance                0.16 pF, the last load of the grid
+Time step                      at most 100 ps, gear integration, reltol 1e-3
+=============================  =============================================
+
+2.3 Liberty
+-----------
+
+The Liberty writer (wudrel/liberty.py) writes build/lib/wudrel_CORNER.lib
+with a header that names its generator, the operating conditions, the voltage
+maps of VDD and VSS, the thresholds, and the templates of the grid. Each table
+also states its own indices. Areas come from the LEF abstracts. wd_tap has its
+area and its pg_pins only.
+
+A hysteresis cell is described by a statetable on its storage node Z, which
+the output function reads through the output inverter, so X is "!Z". The
+statetable of wd_th22n_1 is::
+
+    statetable ("A B RESET_B", "Z") {
+      table : "- - L : - : H, L L H : - : H, L H H : - : N,
+               H L H : - : N, H H H : - : L";
+    }
+
+The writer builds the rows from the THmn definition and holds them to it
+before it writes: every input vector and state must meet a row, and the first
+row that it meets must give the next state of the definition. It reads the
+written file back and checks each statetable again.
+
+The Verilog writer takes the delay of each specify path from the typical
+Liberty, at 0.1 ns input slew and 20 fF load, which is an entry of each table.
+
+signoff's logic, liberty and arcs checks hold the Liberty and the Verilog to
+the transistors: the function in every state, the pins, area and arcs, and
+each kind of figure against fresh ngspice runs. The rebuilt check holds
+lib/ to build/lib/ within 1 %. ``make update-views`` copies the built Liberty
+into lib/.
+
+In the run of ``make lib`` that made the Liberty of this revision, each
+session of wd_th22n_1 ran 1254 transients and 10 operating points: 110 s at
+typ_3p30V_25C and 96 s at slow_3p00V_125C, side by side on 8 cores.
+
+
+3. Cells
 ========
 
-2.1 wd_th22n_1
+3.1 wd_th22n_1
 --------------
 
 wd_th22n_1 is a TH22 gate (C-element) with hysteresis and an active-low reset
@@ -162,7 +305,37 @@ RESET_B  7      1.20, 1.68
 X        6      0.72 to 5.52, every site
 =======  =====  ========================================
 
-2.2 wd_tap
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+from the characterisation of this revision (section 2). Each delay is that of
+the slowest side state. Energy is the internal energy of a rise plus a fall
+of X from that pin, without the load's C x VDD^2 (218 fJ at typ_3p30V_25C).
+
+=========================  ================  ================
+Figure                     typ_3p30V_25C     slow_3p00V_125C
+=========================  ================  ================
+A to X, rise / fall (ps)   307 / 385         469 / 591
+B to X, rise / fall (ps)   327 / 363         502 / 550
+RESET_B fall to X (ps)     288               421
+RESET_B rise to X (ps)     333               511
+X slew, rise / fall (ps)   217 / 159         338 / 239
+Energy from A (fJ)         311               250
+Capacitance A, B,          9.3, 8.8, 5.3     9.0, 8.4, 5.1
+RESET_B (fF)
+Leakage, mean of 10        1.24 pW           181 pW
+states
+Recovery of RESET_B        166, 162          256, 250
+against A, B at 50 ps (ps)
+=========================  ================  ================
+
+X falls more slowly than it rises: its fall waits for Z to rise through two
+thick-oxide PMOS in series, and its rise for Z to fall through three NMOS in
+series, the foot included. Removal is the negative of recovery within 1 ps at
+every point, since a single boundary decides whether a release of RESET_B
+with A and B asserted keeps the DATA when one input falls. In the use of the
+library RESET_B is released while the inputs are NULL, where neither limit
+applies.
+
+3.2 wd_tap
 ----------
 
 wd_tap is two sites wide and contains the template frame alone: both rails,

@@ -7,9 +7,11 @@ single-event upset and latch-up, for the self-timed housekeeping control of a
 satellite payload.
 
 Each cell is drawn by a KLayout Ruby macro on one shared template, checked
-against a hand-written CDL schematic, and delivered with LEF, Liberty and
-Verilog views. Liberty is not built yet. The library manual is
-doc/library.rst, and the design review table is doc/design_review.rst.
+against a hand-written CDL schematic, characterised in ngspice on its
+extracted netlist, and delivered with LEF, Liberty and Verilog views. The
+Liberty files cover two corners, typ_3p30V_25C and slow_3p00V_125C. The
+library manual is doc/library.rst, and the design review table is
+doc/design_review.rst.
 
 ## Set-up and use
 
@@ -18,13 +20,17 @@ Two commands do all the set-up on a fresh machine, from the project's root:
     make         # build every view of the library under build/
     make test    # build, run pytest and signoff run signoff/wudrel.toml
 
-`make update-views` copies the built LEF and Verilog into lef/ and verilog/
-for a commit.
+`make` runs the layout macros, writes LEF, extracts the cells with
+`signoff extract`, characterises them into build/lib (about two minutes on
+8 cores) and writes the Verilog models, whose delays come from the typical
+Liberty. `make update-views` copies the built LEF, Liberty and Verilog into
+lef/, lib/ and verilog/ for a commit.
 
 ## Tools
 
 The flow needs KLayout (with its Python module), Magic, Netgen, ngspice,
-Icarus Verilog, Yosys, Python 3 with PyYAML and pytest, the IHP SG13G2 kit
+Icarus Verilog, Yosys, OpenSTA, Python 3.11 or later with PyYAML and pytest,
+the IHP SG13G2 kit
 under PDK_ROOT, and the sign-off command `signoff`. `signoff run` is the
 project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands in signoff/pending with its reason.
@@ -42,7 +48,8 @@ drawn.
 ## Use in OpenROAD
 
 Read the kit's technology LEF first, then lef/wd_site.lef, and then the cell
-LEFs. Rows are made on the site WdSite. The kit's default track grid puts the
+LEFs. The timing views are lib/wudrel_typ_3p30V_25C.lib and
+lib/wudrel_slow_3p00V_125C.lib. Rows are made on the site WdSite. The kit's default track grid puts the
 vertical tracks on the site edges, where the cells' Via1 landings are not, so
 the tracks are made with make_tracks after the floorplan. Vertical tracks
 (Metal2, Metal4) lie at an x offset of 0.24 um with a 0.48 um pitch.
@@ -58,6 +65,7 @@ the row edges by 0.24 um, stay inside the die.
     foreach lef [lsort [glob lef/wd_*.lef]] {
         if {$lef ne "lef/wd_site.lef"} { read_lef $lef }
     }
+    read_liberty lib/wudrel_typ_3p30V_25C.lib
 
     # read and link the design here
 
