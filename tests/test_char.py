@@ -386,3 +386,28 @@ def test_switch_nor2_against_hand_calculation(tmp_path):
     for state in result["leakage"]:
         assert state["watts"] == pytest.approx(vdd ** 2 / 1e9, rel=0.01), state["when"]
     assert result["constraints"] == []
+
+
+def test_second_session_runs_only_the_extra_points(tmp_path):
+    setup = char.read_config()
+    corner = setup.corners["typ_3p30V_25C"]
+    kit = char.find_kit(setup.kit)
+    grid = ((char.QUICK, 0.2e-9), (char.LOADS[0], 20e-15))
+    first = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, grid)
+    before = dict(first["points"])
+    wider = char.refined(((char.QUICK, 0.1e-9, 0.2e-9), grid[1]), {(0, 1)})
+    assert wider[0] == pytest.approx((char.QUICK, 0.075e-9, 0.1e-9, 0.15e-9, 0.2e-9))
+    second = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, wider, first)
+    assert (tmp_path / "typ_3p30V_25C" / "wd_th12i_1" / "session2.sp").is_file()
+    assert len(second["sessions"]) == 2
+    # every case of the four arcs at three new slews and both loads, and the quiet cases at the new slews
+    arcs_runs = sum(len(arc.cases) for arc in char.arcs("wd_th12i_1")) * 3 * len(grid[1])
+    quiet_runs = sum(len(cases) for cases in char.quiet("wd_th12i_1").values()) * 3
+    assert second["sessions"][1]["transients"] == arcs_runs + quiet_runs
+    for key, point in before.items():
+        assert second["points"][key] == point
+    result = char.tables(second)
+    fall, = [arc for arc in result["arcs"] if (arc["related"], arc["edge"]) == ("A", "fall")]
+    assert len(fall["delay"]) == 5
+    # the switch-level delay does not depend on the input slew
+    assert [row[1] for row in fall["delay"]] == pytest.approx([10e3 * 22e-15 * math.log(2)] * 5, rel=0.02)

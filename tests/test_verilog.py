@@ -4,7 +4,6 @@
 
 import json
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import synthetic_library
+from conftest import synthetic_library, tool
 from wudrel import char, liberty, thmn, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,13 +26,6 @@ LIBRARY = LOGIC + ["wd_tap"]
 X = "x"
 LETTERS = {0: "0", 1: "1", X: "x"}
 SYMBOLS = {"0": {0}, "1": {1}, "x": {X}, "b": {0, 1}, "?": {0, 1, X}}
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not installed, so the Verilog models cannot be checked")
-    return path
 
 
 @lru_cache(maxsize=None)
