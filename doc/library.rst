@@ -237,9 +237,10 @@ each kind of figure against fresh ngspice runs. The rebuilt check holds
 lib/ to build/lib/ within 1 %. ``make update-views`` copies the built Liberty
 into lib/.
 
-In the run of ``make lib`` that made the Liberty of this revision, each
-session of wd_th22n_1 ran 1254 transients and 10 operating points: 110 s at
-typ_3p30V_25C and 96 s at slow_3p00V_125C, side by side on 8 cores.
+In the .ci/run of this revision on a fresh clone, on 8 cores, each session
+of wd_th22n_1 ran 1254 transients and the operating points of its 10 states:
+110 s at typ_3p30V_25C and 99 s at slow_3p00V_125C, side by side, so the
+characterisation step took 110 s.
 
 
 3. Cells
