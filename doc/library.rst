@@ -223,10 +223,10 @@ statetable of wd_th22n_1 is::
                H L H : - : N, H H H : - : L";
     }
 
-The writer builds the rows from the THmn definition and holds them to it
-before it writes: every input vector and state must meet a row, and the first
-row that it meets must give the next state of the definition. It reads the
-written file back and checks each statetable again.
+The writer builds the rows from the THmn definition. Before the file is
+written, the writer reads its own text back and holds each statetable to the
+definition: every input vector and state must meet a row, and the first row
+that it meets must give the next state of the definition.
 
 The Verilog writer takes the delay of each specify path from the typical
 Liberty, at 0.1 ns input slew and 20 fF load, which is an entry of each table.

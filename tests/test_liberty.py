@@ -124,6 +124,14 @@ def test_tables_read_back(typical_lib):
             assert flat == pytest.approx([value * 1e9 for row in arc[key] for value in row], rel=1e-4)
 
 
+def test_writer_refuses_a_statetable_with_a_missing_row(monkeypatch):
+    rows = liberty.statetable_rows
+    monkeypatch.setattr(liberty, "statetable_rows", lambda cell: rows(cell)[:-1])
+    with pytest.raises(liberty.LibertyError, match="wd_th22n_1 at typ_3p30V_25C: the written statetable "
+                                                   "is wrong: no row for A=1 B=1 RESET_B=1 Z=0"):
+        synthetic_library([CELL])
+
+
 def test_no_area_fails():
     with pytest.raises(liberty.LibertyError, match="no area for wd_th22n_1"):
         synthetic_library([CELL], areas={"wd_tap": 5.0})

@@ -16,6 +16,7 @@ can move from it, and the output that follows.
 """
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -32,6 +33,7 @@ from pathlib import Path
 
 from wudrel import liberty, thmn
 from wudrel.rules import ROOT, shown
+from wudrel.verilog import EMPTY_CELLS
 
 CONFIG = ROOT / "signoff" / "wudrel.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -55,6 +57,7 @@ LOWER, UPPER = 0.2, 0.8  # shares of the swing between which slew is measured
 QUICK = 0.05 * NS       # slew of the edges that lead up to a measurement
 LEAD = 0.2 * NS         # time before the first edge of a run
 SETTLED = 0.05          # largest share of the swing between the output and its rail at a run's end
+HELD = 0.1              # an order of a race holds where the output ends within this share of 1
 BEND = 0.1              # a table bends sharply where an entry leaves its neighbours' chord by this share
 BEND_FLOOR = 2 * PS     # added to the entry, with a quarter of its slew, before the share is taken
 MOST_WAYS = 2           # paths into each side state: the shortest, and one that arrives by another pin
@@ -232,11 +235,13 @@ def follow(cell, node, pin):
     return Node(levels, thmn.next_state(cell, node.output, dict(zip(cell.pins, levels))))
 
 
+@functools.cache
 def explore(cell):
     """({node: shortest path of vectors from power-up}, {(node, pin): next node}).
 
     The state at power-up is unknown, so the paths start at the vectors that
-    set the output whatever it was.
+    set the output whatever it was. The result is shared by every caller and
+    is not changed.
     """
     cell = thmn.lookup(cell)
     paths, queue = {}, deque()
@@ -604,7 +609,7 @@ class Session:
         out = node_name(cell.output)
         # The order holds where the output ends at the race's level and, for a
         # level of 0, never reaches mid-rail on the way.
-        test = (f"{tag}x > {number((1 - 2 * SETTLED) * self.vdd)}" if race.output
+        test = (f"{tag}x > {number((1 - HELD) * self.vdd)}" if race.output
                 else f"{tag}m < {number(DELAY * self.vdd)}")
 
         def attempt(gap, holds, fails):
@@ -911,12 +916,6 @@ def run(cells, corner_names=None, config=CONFIG, netlist_dir=EXTRACTED, lef_dir=
     for corner in corners:
         chosen = {name: results[name, corner] for name in logic}
         text = liberty.library_text(corner, chosen, areas, (SLEWS, LOADS), CONSTRAINT_SLEWS, GENERATOR)
-        parsed = liberty.parse(text)
-        for name in logic:
-            if thmn.CELLS[name].hysteresis:
-                faults = liberty.check_statetable(parsed, name)
-                if faults:
-                    raise CharError(f"{name} at {corner.name}: the written statetable is wrong: {faults[0]}")
         target = out_dir / f"wudrel_{corner.name}.lib"
         target.write_text(text)
         written.append(target)
@@ -941,7 +940,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in thmn.CELLS and name != "wd_tap"]
+    unknown = [name for name in args.cells if name not in thmn.CELLS and name not in EMPTY_CELLS]
     try:
         if unknown:
             raise CharError(f"unknown cell {', '.join(repr(name) for name in unknown)}")

@@ -552,19 +552,19 @@ def library_text(corner, results, areas, grid, constraint_grid, generator="wudre
     the templates' indices. Every table also states its own indices, since a
     table that bends sharply has extra points.
     """
-    lines = header(corner, grid, constraint_grid, generator)
-    for name in sorted(areas):
-        if name in results:
-            cell = thmn.lookup(name)
-            if cell.hysteresis:
-                faults = statetable_faults(cell, statetable_inputs(cell), STORAGE_NODE, statetable_rows(cell))
-                if faults:
-                    raise LibertyError(f"{name}: statetable is wrong: {faults[0]}")
-            lines += logic_cell(results[name], areas[name])
-        else:
-            lines += empty_cell(name, areas[name])
     missing = sorted(set(results) - set(areas))
     if missing:
         raise LibertyError(f"no area for {', '.join(missing)}")
+    lines = header(corner, grid, constraint_grid, generator)
+    for name in sorted(areas):
+        lines += logic_cell(results[name], areas[name]) if name in results else empty_cell(name, areas[name])
     lines.append("}")
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    # The text is read back, and each statetable is held to the THmn definition.
+    written = parse(text)
+    for name in sorted(results):
+        if thmn.lookup(name).hysteresis:
+            faults = check_statetable(written, name)
+            if faults:
+                raise LibertyError(f"{name} at {corner.name}: the written statetable is wrong: {faults[0]}")
+    return text

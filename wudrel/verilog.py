@@ -175,7 +175,7 @@ def path_delays(cell, library, source):
         if pin.name != cell.output:
             continue
         for timing in pin.all("timing"):
-            related = timing.get("related_pin", "").strip('"')
+            related = timing.get("related_pin", "")
             if related not in cell.pins:
                 raise VerilogError(f"{source}: {cell.name} has a timing group from {related or 'no pin'}")
             for edge in ("rise", "fall"):
