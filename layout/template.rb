@@ -74,8 +74,10 @@ module Wudrel
   # contacted when any strip drawn on these columns contacts it, so N and P
   # strips share one poly column per gate.
   class Columns
-    attr_reader :gate_left, :node_centre, :left, :right, :gates
+    attr_reader :gate_left, :node_centre, :left, :right, :gates, :breaks
 
+    # A nil gate is a break: the diffusion stops after the node on its left
+    # and starts again, Act.b further on, with the node on its right.
     def initialize(rules, origin, gates, contacted)
       raise ArgumentError, 'a strip has one node more than it has gates' unless contacted.size == gates.size + 1
       @gates = gates
@@ -86,27 +88,36 @@ module Wudrel
       @length = rules.template('gate_length')
       @gate_left = []
       @node_centre = []
+      @breaks = {}
       @left = origin
       last = contacted.size - 1
       x = origin
       contacted.each_with_index do |with_contact, i|
-        if i == 0
-          @node_centre << x + enclosure + contact / 2.0
-          x += enclosure + contact + to_gate
-        elsif i == last && with_contact
-          @node_centre << x + to_gate + contact / 2.0
-          x += to_gate + contact + enclosure
-        elsif i == last
+        open_left = i == 0 || gates[i - 1].nil?
+        open_right = i == last || gates[i].nil?
+        if (open_left || gates[i].nil?) && !with_contact
+          raise ArgumentError, "node #{i} starts a strip or ends it at a break and needs a contact"
+        end
+
+        if i == last && !with_contact
           @node_centre << x + rules.kit('Act.c') / 2.0
           x += rules.kit('Act.c')
         elsif with_contact
-          @node_centre << x + to_gate + contact / 2.0
-          x += to_gate + contact + to_gate
+          x += open_left ? enclosure : to_gate
+          @node_centre << x + contact / 2.0
+          x += contact + (open_right ? enclosure : to_gate)
         else
           @node_centre << x + gap / 2.0
           x += gap
         end
-        if i < gates.size
+
+        next unless i < gates.size
+
+        if gates[i].nil?
+          @breaks[i] = [x, x + rules.kit('Act.b')]
+          @gate_left << nil
+          x += rules.kit('Act.b')
+        else
           @gate_left << x
           x += @length
         end
@@ -115,11 +126,25 @@ module Wudrel
     end
 
     def gate_centre(i)
+      raise ArgumentError, "column #{i} is a break" if @gate_left[i].nil?
       @gate_left[i] + @length / 2.0
     end
 
     def gate_right(i)
+      raise ArgumentError, "column #{i} is a break" if @gate_left[i].nil?
       @gate_left[i] + @length
+    end
+
+    # left and right ends of the diffusion pieces, with the listed breaks filled
+    def pieces(filled = [])
+      ends = [[@left, nil]]
+      @breaks.keys.sort.each do |i|
+        next if filled.include?(i)
+        ends[-1][1] = @breaks[i][0]
+        ends << [@breaks[i][1], nil]
+      end
+      ends[-1][1] = @right
+      ends
     end
   end
 
@@ -226,15 +251,18 @@ module Wudrel
       Columns.new(@rules, origin, gates, contacted)
     end
 
-    # Activ of one strip over its columns, from bottom to top
-    def diffusion(columns, bottom, top)
-      rect('Activ', columns.left, bottom, columns.right, top)
+    # Activ of one strip over its columns, from bottom to top, in one piece
+    # across each break listed in filled
+    def diffusion(columns, bottom, top, filled = [])
+      columns.pieces(filled).each { |left, right| rect('Activ', left, bottom, right, top) }
     end
 
     # straight gate columns from below the lowest to above the highest Activ
     def gates(columns, bottom, top)
       extension = kit('Gat.c')
       columns.gates.each_index do |i|
+        next if columns.gates[i].nil?
+
         rect('GatPoly', columns.gate_left[i], bottom - extension, columns.gate_right(i), top + extension)
       end
     end

@@ -1,0 +1,66 @@
+# ============================================================================
+# wd_th12i_1.rb  Inverting TH12 (NOR2)
+# ============================================================================
+
+require_relative 'template'
+
+cell = Wudrel::Cell.new('wd_th12i_1', 9)
+cell.frame
+
+n_bottom = cell.template('nfet_bottom')
+n_top = cell.template('nfet_top')
+p_bottom = cell.template('pfet_bottom')
+p_top = cell.template('pfet_top')
+height = cell.template('row_height')
+
+# ----------------------------------------------------------------------------
+# Strips
+# ----------------------------------------------------------------------------
+# Nodes left to right:
+#   N  Y [B] VSS [A] Y   [A] VSS [B] Y
+#   P  Y [B] c1  [A] VDD [A] d1  [B] Y
+# c1 and d1 carry no contact but keep the spacing of the contacted N nodes.
+strip = cell.columns(cell.template('activ_edge_space'), %w[B A A B],
+                     [true, true, true, true, true])
+cell.diffusion(strip, n_bottom, n_top)
+cell.diffusion(strip, p_bottom, p_top)
+cell.gates(strip, n_bottom, p_top)
+node = strip.node_centre
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+[node[1], node[3]].each do |x|
+  cell.contact(x, cell.track(2))
+  cell.strap('VSS', x, 0, cell.track(2))
+end
+
+[9, 10, 11].each { |k| cell.contact(node[2], cell.track(k)) }
+cell.strap('VDD', node[2], cell.track(9), height)
+
+# ----------------------------------------------------------------------------
+# Output Y
+# ----------------------------------------------------------------------------
+[node[0], node[4]].each do |x|
+  [2, 3, 9, 10, 11].each { |k| cell.contact(x, cell.track(k)) }
+  cell.strap('Y', x, cell.track(2), cell.track(11))
+end
+[2, 3].each { |k| cell.contact(node[2], cell.track(k)) }
+cell.strap('Y', node[2], cell.track(2), cell.track(3))
+cell.line('Y', cell.track(3), node[0], node[4])
+
+cell.pin_line('Y', cell.track(6), node[0], node[4])
+cell.port('Y', cell.site_centre(4), cell.track(6))
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+[1, 2].each { |i| cell.gate_contact(strip, i, 5) }
+cell.pin_line('A', cell.track(5), strip.gate_centre(1), strip.gate_centre(2))
+cell.port('A', cell.site_centre(4), cell.track(5))
+
+[0, 3].each { |i| cell.gate_contact(strip, i, 7) }
+cell.pin_line('B', cell.track(7), strip.gate_centre(0), strip.gate_centre(3))
+cell.port('B', cell.site_centre(4), cell.track(7))
+
+cell.finish(Wudrel.out_dir)
