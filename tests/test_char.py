@@ -340,13 +340,27 @@ def test_run_that_has_not_settled_fails():
                 char.point_figures(cell, corner, case, names, 1e-9, values, ("arc",), False)
 
 
-def test_state_lost_at_the_operating_point_fails():
-    cell = thmn.lookup(CELL)
+def leakage_check(values, name=CELL):
+    cell = thmn.lookup(name)
     states = char.leakage_states(cell)[:1]
     corner = liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
-    assert char.leakage_figures(cell, corner, states, [("p0", "o0")], {"p0": 1e-12, "o0": 0.0}, "log")
-    with pytest.raises(char.CharError, match="lost its output level"):
-        char.leakage_figures(cell, corner, states, [("p0", "o0")], {"p0": 1e-12, "o0": 1.65}, "log")
+    names = [("p0", "h0", "z0" if cell.hysteresis else None)]
+    return char.leakage_figures(cell, corner, states, names, {"p0": 1e-12, **values}, "log")
+
+
+def test_state_lost_at_the_operating_point_fails():
+    # the first state of wd_th22n_1 holds X at 0, so Z must stay high
+    assert leakage_check({"h0": 0.0, "z0": 3.3 * (1 - char.SETTLED) + 0.01})
+    with pytest.raises(char.CharError, match="lost its storage level"):
+        leakage_check({"h0": 0.0, "z0": 3.3 * (1 - char.SETTLED) - 0.01})
+
+
+def test_output_fighting_the_holding_source_fails():
+    assert leakage_check({"h0": 0.99 * char.MOST_HELD, "z0": 3.3})
+    with pytest.raises(char.CharError, match="drives its output away"):
+        leakage_check({"h0": 1.01 * char.MOST_HELD, "z0": 3.3})
+    with pytest.raises(char.CharError, match="drives its output away"):
+        leakage_check({"h0": 1.01 * char.MOST_HELD}, "wd_th12i_1")
 
 
 # ----------------------------------------------------------------------------

@@ -66,6 +66,7 @@ BISECTION_STEPS = 13
 GAP_BRACKET = (-2 * NS, 3 * NS)  # gaps from the first event of a race to the second
 GAP_LEAD = 3 * NS       # time from the last edge of the history to the first event of a race
 OP_GMIN = 1e-15         # gmin of the leakage operating points
+MOST_HELD = 1e-6        # current into the source that holds the output of a leakage state, A
 LONGEST_STEP = 100 * PS  # longest time step of a transient
 
 
@@ -646,35 +647,38 @@ class Session:
         return names
 
     def leakage(self, states):
-        """An operating point of every state, side by side, in a circuit of its own."""
+        """An operating point of every state, each in a circuit of its own."""
+        # A held state and its opposite are both solutions, and where Newton
+        # fails, gmin stepping drops the nodesets and lands on the one that the
+        # inputs favour. So the output is held at its level by a source, whose
+        # power is counted, and the storage node must then follow by itself.
         cell = self.cell
-        circuit = [f"* {cell.name} states at {self.corner.name}",
-                   f".lib {self.kit.models} {self.section_name}",
-                   f".temp {number(self.corner.temp)}",
-                   f'.include "{self.path}"']
-        nodesets, names = [], []
+        output = node_name(cell.output)
+        lines, names = [], []
         for at, (node, _) in enumerate(states):
             inputs = dict(zip(cell.pins, node.levels))
-            circuit += [f".subckt state{at}", f"xdut {' '.join(map(node_name, self.ports))} {cell.name}",
-                        f"vvdd vdd 0 {number(self.vdd)}", "vvss vss 0 0"]
+            circuit = [f"* {cell.name} state {at} at {self.corner.name}",
+                       f".lib {self.kit.models} {self.section_name}",
+                       f".temp {number(self.corner.temp)}",
+                       f'.include "{self.path}"',
+                       f"xdut {' '.join(map(node_name, self.ports))} {cell.name}",
+                       f"vvdd vdd 0 {number(self.vdd)}", "vvss vss 0 0",
+                       f"vhold {output} 0 {number(self.vdd * node.output)}"]
             circuit += [f"v{node_name(pin)} {node_name(pin)} 0 {number(self.vdd * level)}" for pin, level in inputs.items()]
-            circuit += [".ends", f"x{at} state{at}"]
-            nodesets.append(f"v(x{at}.{node_name(cell.output)})={number(self.vdd * node.output)}")
+            circuit += [f".option klu gmin={number(OP_GMIN)}", ".end"]
+            (self.folder / f"state{at}.cir").write_text("\n".join(circuit) + "\n")
+
+            terms = [f"{number(self.vdd)} * i(vvdd)", f"{number(self.vdd * node.output)} * i(vhold)"]
+            terms += [f"{number(self.vdd)} * i(v{node_name(pin)})" for pin, level in inputs.items() if level]
+            power, held, storage = f"p{at}", f"h{at}", f"z{at}"
+            lines += [f"source state{at}.cir", "op",
+                      f"let {power} = -({' + '.join(terms)})", f"echo \"{power} = $&{power}\"",
+                      f"let {held} = abs(i(vhold))", f"echo \"{held} = $&{held}\""]
             if cell.hysteresis:
-                nodesets.append(f"v(x{at}.xdut.{liberty.STORAGE_NODE.lower()})={number(self.vdd * (1 - node.output))}")
-        circuit += [f".nodeset {' '.join(nodesets)}", f".option klu gmin={number(OP_GMIN)}", ".end"]
-        (self.folder / "states.cir").write_text("\n".join(circuit) + "\n")
-        lines = ["source states.cir", "op"]
-        for at, (node, _) in enumerate(states):
-            terms = [f"{number(self.vdd)} * i(v.x{at}.vvdd)"]
-            terms += [f"{number(self.vdd)} * i(v.x{at}.v{node_name(pin)})"
-                      for pin, level in zip(cell.pins, node.levels) if level]
-            power, level = f"p{at}", f"o{at}"
-            lines += [f"let {power} = -({' + '.join(terms)})", f"echo \"{power} = $&{power}\"",
-                      f"let {level} = v(x{at}.{node_name(cell.output)})", f"echo \"{level} = $&{level}\""]
-            names.append((power, level))
+                lines += [f"let {storage} = v(xdut.{liberty.STORAGE_NODE.lower()})", f"echo \"{storage} = $&{storage}\""]
+            names.append((power, held, storage if cell.hysteresis else None))
         self.lines += lines
-        self.names += [name for pair in names for name in pair]
+        self.names += [name for group in names for name in group if name]
         return names
 
     def execute(self, stem):
@@ -791,10 +795,13 @@ def constraint_figures(cell, found, bisections, values, where):
 
 def leakage_figures(cell, corner, states, names, values, where):
     result = []
-    for (node, when), (power, level) in zip(states, names):
-        if abs(values[level] - corner.vdd * node.output) > SETTLED * corner.vdd:
-            raise CharError(f"{where}: the operating point of state {when} lost its output level "
-                            f"({values[level]:.3g} V)")
+    for (node, when), (power, held, storage) in zip(states, names):
+        if values[held] > MOST_HELD:
+            raise CharError(f"{where}: in state {when} the cell drives its output away from the level held "
+                            f"({values[held]:.3g} A into the holding source)")
+        if storage and abs(values[storage] - corner.vdd * (1 - node.output)) > SETTLED * corner.vdd:
+            raise CharError(f"{where}: the operating point of state {when} lost its storage level "
+                            f"({liberty.STORAGE_NODE} at {values[storage]:.3g} V)")
         result.append({"when": when, "watts": values[power]})
     return result
 
