@@ -16,14 +16,16 @@ not built yet is named by what it is and marked so.
 
 The project contains the cell template (layout/template.rb), the rule table
 (rules/sg13g2_hv.yaml), the THmn definition (wudrel/thmn.py), the layouts of
-wd_tap and of the redrawn wd_th22n_1, and the LEF and Verilog writers
-(wudrel/lef.py, wudrel/verilog.py), the characteriser and Liberty writer
-(wudrel/char.py, wudrel/liberty.py), each with its tests. signoff's lock,
-drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt
-checks run on the drawn cells. Of the findings in this section, only DR5 is
-covered today, by the [[rebuilt]] pairs that compare lef/, lib/ and verilog/
-with build/. The step times that DR7 asks for are printed by .ci/run, but the
-2-core timing is not done.
+the central cells wd_tap, wd_th12i_1, wd_th22_1, wd_th22n_1 and wd_th33n_1,
+the LEF and Verilog writers (wudrel/lef.py, wudrel/verilog.py), the
+characteriser and Liberty writer (wudrel/char.py, wudrel/liberty.py) and the
+hold bench (wudrel/hold.py), each with its tests. signoff's lock, drc,
+abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks
+run on the drawn cells, with the hold rows of the specification and the two
+TH33N faults. Of the findings in this section, DR1 and DR5 are covered, and
+DR2 is covered for the TH33N layout fault but not yet for the TH23 fault,
+whose cell is not drawn. The step times that DR7 asks for are printed by
+.ci/run, but the 2-core timing is not done.
 
 The findings and their coverage are listed in the table below.
 
@@ -45,9 +47,11 @@ The findings and their coverage are listed in the table below.
      - In the switch-level netlist every transistor becomes a bidirectional
        tranif1 (NFET) or tranif0 (PFET). Only the storage node and the output
        are judged.
-     - The hold benches of every logic cell (hold_th22n and the others), and
-       a pytest case with a netlist whose terminals are reversed (not built
-       yet).
+     - The hold benches hold_th12i, hold_th22, hold_th22n and hold_th33n,
+       which the spec rows of the same names hold to 0 failures, and
+       test_variants_hold in tests/test_hold.py, where drain and source are
+       exchanged on two parallel hold devices of wd_th22n_1 and the cell
+       still passes.
    * - DR2
      - A layout with a hold transistor removed fails ``signoff extract``, so
        a fault built through ``make views`` is never counted as caught. A
@@ -58,8 +62,13 @@ The findings and their coverage are listed in the table below.
        signoff bench per cell that reads $SIGNOFF_NETLIST, which signoff
        extracts from the faulty copy. Its netlist reader accepts device, Cw,
        Rtie, Rfloat and Rlabel lines and fails on any other line.
-     - The TH33N and TH23 [[fault]] entries, and a pytest case for each line
-       kind and for a garbled line (not built yet).
+     - The [[fault]] entry th33n_rst_a_layout, built with ``make layout``,
+       which lvs catches. In tests/test_hold.py, test_missing_device_fails
+       (a netlist without a hold1 or reset transistor fails the bench),
+       test_reads_ties_labels_and_floating_metal (every accepted line kind)
+       and test_netlist_refused (a garbled line, an Rw line, another device
+       model, other ports and a missing storage node). The TH23 entry comes
+       with wd_th23_1 (not built yet).
    * - DR3
      - A fault that bypasses F1 of copy a is never struck by the A_ODD run,
        because the bypassed rail comes from R1 of copy a, which lies in
@@ -97,7 +106,10 @@ The findings and their coverage are listed in the table below.
        [[rebuilt]] pair compares a committed folder with build/, and
        ``make update-views`` copies the built views for a commit.
      - signoff's rebuilt check of lef/, lib/ and verilog/ against build/,
-       in place. The TH33N model [[fault]] entry is not built yet.
+       and the [[fault]] entries th33n_rst_a_model_hold and
+       th33n_rst_a_model_logic, which plant the exchange of RESET_B and A in
+       the Verilog writer, rebuild with ``make verilog`` and must fail spec
+       row hold_th33n and signoff's logic check.
    * - DR6
      - A_ODD holds 17 storage nodes. With TDD estimated at 5.7 to 7.5 ns at
        the slow corner, its pulses, the outage and eight cycles after the
@@ -289,7 +301,7 @@ The findings and their coverage are listed below.
        active low (RESET_B) and acts on Z itself, through an NMOS at the
        common foot of the set and hold1 networks and a PMOS from VDD to Z.
        The redrawn wd_th22n_1 is built.
-     - The characterisation of wd_th22n_1 (doc/library.rst, section 3.1)
+     - The characterisation of wd_th22n_1 (doc/library.rst, section 4.1)
        and signoff's arcs check, which simulates its delay tables again.
        Into 20 fF at 0.1 ns input slew, X now rises from A in 307 ps and
        falls in 385 ps at typ_3p30V_25C, and in 469 ps and 591 ps at

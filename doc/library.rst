@@ -171,7 +171,13 @@ The other figures are measured as follows.
   swing, at 50 ps slew and 2 fF load, averaged over every run that moves the
   pin, with and without an output edge.
 - Leakage is the power of all sources at a DC operating point of each
-  reachable state, solved for all states side by side with gmin at 1e-15 S.
+  reachable state, each state in a circuit of its own, with gmin at
+  1e-15 S. A held state and its opposite are both operating points, and
+  where Newton's method fails, ngspice's gmin stepping drops the nodesets
+  and settles on the state that the inputs favour. So the output is held at
+  its level by an ideal source, whose power is counted with the others, and
+  the characteriser stops with an error where that source carries more than
+  1 uA or the storage node Z ends more than 5 % of the swing from its level.
   The cell's figure is the mean of its states.
 - Recovery and removal are measured where the release of RESET_B and the
   fall of a data input race from a state in which their order decides the
@@ -187,7 +193,7 @@ its rail at that time, where a measurement is missing, failed or not a
 number, and where ngspice reports an error. A table that bends sharply, with
 an entry off the line through its neighbours by more than 10 % of its own
 size (plus 2 ps and a quarter of its slew), gets the midpoints on both sides
-of the bend, measured in a second session. No table of wd_th22n_1 bent so
+of the bend, measured in a second session. No table of any cell bent so
 sharply in the characterisation of this revision.
 
 The grid and the thresholds are listed below.
@@ -243,10 +249,76 @@ of wd_th22n_1 ran 1254 transients and the operating points of its 10 states:
 characterisation step took 110 s.
 
 
-3. Cells
+3. Hold test
+============
+
+3.1 Method
+----------
+
+Every logic cell has a signoff bench, hold_CELL (hold_th22n for wd_th22n_1,
+and so on), which runs the command ``python3 -m wudrel.hold CELL`` on the
+netlist that signoff extracts and hands it in $SIGNOFF_NETLIST. The bench
+(wudrel/hold.py) generates a testbench that drives the cell through every
+pair of a reachable state and a next input vector, and runs it in Icarus
+Verilog twice: once on the Verilog model in build/verilog, and once on a
+switch-level model generated from the extracted netlist. A failure is a
+judged node at the wrong level, at x or at z, in either run. The bench prints
+the failures of each run, their sum ``failures``, which the specification
+holds to 0, and the number of judged vectors.
+
+The expected levels come from the THmn definition (wudrel/thmn.py), not from
+a model under test. A state is an input vector with the output level. The
+search starts with every pin low, a vector that sets the output whatever it
+held before, and finds every state that a sequence of vectors reaches. From
+each state every vector is applied once, so every partial return to NULL
+that must hold the output, every reset in the middle of a DATA wavefront and
+every release of RESET_B with the inputs partly or fully asserted is among
+the pairs. Between pairs the walk goes to the nearest state with a pair not
+yet applied, and the steps of that walk are judged as well.
+
+Pins that change in one vector are moved one at a time, 1 ns apart, in an
+order whose outcome under the definition is that of the whole vector. The
+outputs are judged 10 ns after the last move. Icarus applies changes at the
+same time in the order of its statements, and a zero-delay switch network
+then reaches a state that no real order of the edges would give.
+
+In the switch-level model every transistor becomes a bidirectional switch
+between its drain and source, tranif1 for sg13_hv_nmos and tranif0 for
+sg13_hv_pmos, because Magic writes the two in no fixed order. VDD is supply1
+and VSS supply0. The storage node Z and the output are judged, and Z must be
+the inverse of the output. Inner nodes of series stacks are not judged,
+because they float in silicon too. A missing hold transistor leaves Z
+undriven in some held state, and the bench reads it as z. The netlist reader
+accepts exactly the lines that the extraction writes: comments, the
+.subckt and .ends lines, transistors of the two thick-oxide models, the wiring
+capacitors Cw, which it ignores, the resistors Rtie and Rlabel, which join
+their two nets, and the resistors Rfloat to ground, which it ignores. Any
+other line, another device model, other ports or a missing storage node stop
+the bench with an error that names the line.
+
+3.2 Results
+-----------
+
+The judged vectors of each run and the failures of both runs are listed
+below, from the signoff run of this revision.
+
+============  ==============  ======================  ========
+Bench         Cell            Judged vectors per run  Failures
+============  ==============  ======================  ========
+hold_th12i    wd_th12i_1      20                      0
+hold_th22     wd_th22_1       30                      0
+hold_th22n    wd_th22n_1      107                     0
+hold_th33n    wd_th33n_1      485                     0
+============  ==============  ======================  ========
+
+The bench does not depend on the corner, which signoff's no_corners key
+records, and signoff runs it once for each corner of the specification.
+
+
+4. Cells
 ========
 
-3.1 wd_th22n_1
+4.1 wd_th22n_1
 --------------
 
 wd_th22n_1 is a TH22 gate (C-element) with hysteresis and an active-low reset
@@ -336,7 +408,241 @@ with A and B asserted keeps the DATA when one input falls. In the use of the
 library RESET_B is released while the inputs are NULL, where neither limit
 applies.
 
-3.2 wd_tap
+4.2 wd_th22_1
+-------------
+
+wd_th22_1 is a TH22 gate (C-element) with hysteresis and no reset. X rises
+once A and B are both asserted and falls only once both are deasserted.
+Otherwise the cell holds its state. The cell has no defined state at
+power-up until A and B are both deasserted or both asserted.
+
+The pins are listed below.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+A        input      data input
+B        input      data input
+X        output     TH22 output
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+The circuit is that of wd_th22n_1 without the reset devices. Set (A.B) and
+hold1 (X.(A+B)) pull Z low to VSS, and reset (!A.!B) and hold0
+(!X.(!A+!B)) pull Z high. In hold1 and hold0 the X device sits next to Z and
+the parallel A and B devices next to the rail. The schematic is
+cdl/wd_th22_1.cdl. Every device has the gate length of the template and takes
+the full height of its strip, as listed below.
+
+=========  =====  ========  ========  ==========================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ==========================================
+NFET       6      1.00      0.45      set 2, hold1 3, output 1
+PFET       6      1.60      0.45      reset 2, hold0 3, output 1
+=========  =====  ========  ========  ==========================================
+
+The cell is 12 sites wide (5.76 x 5.46 um, 31.4496 um2 in the signoff run of
+this revision), with one NFET strip and one PFET strip and no diffusion
+break, in the gate order Z, B, A, X, A, B. As in wd_th22n_1 the halves of Z
+run on tracks 4 and 8 and meet through the GatPoly column of the output
+inverter. The hold nodes join on tracks 3 (n2) and 10 (p2). The pins and
+their Via1 landings are listed below.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+A        7      2.64, 3.12, 3.60
+B        5      1.68 to 4.56, every site
+X        6      0.72 to 2.64, every site
+=======  =====  ========================================
+
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+from the characterisation of this revision, taken as for wd_th22n_1.
+
+=========================  ================  ================
+Figure                     typ_3p30V_25C     slow_3p00V_125C
+=========================  ================  ================
+A to X, rise / fall (ps)   284 / 313         429 / 467
+B to X, rise / fall (ps)   271 / 305         414 / 459
+X slew, rise / fall (ps)   194 / 132         305 / 196
+Energy from A (fJ)         274               223
+Capacitance A, B (fF)      9.2, 10.4         8.8, 10.0
+Leakage, mean of 6         1.25 pW           160 pW
+states
+=========================  ================  ================
+
+Without the reset devices, whose foot sits in series with set and hold1 and
+whose pull-up loads Z, X rises 23 ps to 56 ps and falls 58 ps to 72 ps
+sooner than in wd_th22n_1 at typ_3p30V_25C.
+
+4.3 wd_th33n_1
+--------------
+
+wd_th33n_1 is a TH33 gate with hysteresis and an active-low reset to 0. X
+rises once A, B and C are all asserted and falls only once all three are
+deasserted. Otherwise the cell holds its state. RESET_B acts as in
+wd_th22n_1: while it is low, Z is held high and X is 0, and after its rise X
+stays 0 until all three inputs are asserted.
+
+The pins are listed below.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+A        input      data input
+B        input      data input
+C        input      data input
+RESET_B  input      reset, active low, forces X to 0
+X        output     TH33 output
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+The circuit follows wd_th22n_1 with three inputs. Set (A.B.C) and hold1
+(X.(A+B+C)) pull Z low through a common foot NMOS gated by RESET_B. Reset
+(!A.!B.!C) and hold0 (!X.(!A+!B+!C)) pull Z high, and a PMOS gated by
+RESET_B pulls Z high during reset. A stack of three devices of the template
+width has 1.5 times the resistance of the two-high stack of wd_th22n_1, so
+set and reset are each built as two chains of three devices in parallel.
+The two chains take the inputs in different orders, as the shared gate
+columns allow, and the delays from A, B and C differ by at most 4 ps at
+typ_3p30V_25C and 21 ps at slow_3p00V_125C (table below). In hold1 and hold0 the X device sits next to Z, and the
+parallel input devices next to the foot and to VDD. The schematic is
+cdl/wd_th33n_1.cdl, and the devices are listed below.
+
+=========  =====  ========  ========  ================================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ================================================
+NFET       12     1.00      0.45      set 6 (two chains of 3), hold1 4, reset foot 1,
+                                      output 1
+PFET       12     1.60      0.45      reset 6 (two chains of 3), hold0 4, reset
+                                      pull-up 1, output 1
+=========  =====  ========  ========  ================================================
+
+The cell is 23 sites wide (11.04 x 5.46 um, 60.2784 um2 in the signoff run of
+this revision). The gate order is Z, RESET_B, X, then A, B, C three times,
+from left to right. The NFET strip has one diffusion break between the foot
+node and the first Z node, and the PFET strip runs through it as one Z
+region. The output inverter sits at the left end, and the X column is the
+third, so that X reaches its hold gates on track 6 before the input lines
+start. The inputs take one gate contact track each over the rest of the
+strip, A on track 5, B on track 6 and C on track 7, and RESET_B shares
+track 5 with A to the left of it. The NFET half of Z runs on track 4 and the
+PFET half on track 8, and they meet through the GatPoly column of the output
+inverter. The hold1 node n2 joins on track 3, the foot n3 on track 2 and the
+hold0 node p2 on track 10. Z has two N+ and two P+ diffusion regions. The pins
+and their Via1 landings are listed below.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+A        5      4.08 to 8.40, every site
+B        6      5.04 to 9.36, every site
+C        7      5.52 to 9.84, every site
+RESET_B  5      1.68, 2.16
+X        6      0.72 to 2.64, every site
+=======  =====  ========================================
+
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+from the characterisation of this revision, taken as for wd_th22n_1.
+
+=========================  ================  ================
+Figure                     typ_3p30V_25C     slow_3p00V_125C
+=========================  ================  ================
+A to X, rise / fall (ps)   357 / 338         557 / 515
+B to X, rise / fall (ps)   353 / 339         551 / 497
+C to X, rise / fall (ps)   356 / 339         550 / 518
+RESET_B fall to X (ps)     366               538
+RESET_B rise to X (ps)     408               623
+X slew, rise / fall (ps)   209 / 137         325 / 205
+Energy from A (fJ)         351               286
+Capacitance A, B, C,       15.3, 15.2, 14.7, 14.8, 14.7, 14.2,
+RESET_B (fF)               5.3               5.1
+Leakage, mean of 22        1.39 pW           199 pW
+states
+Recovery of RESET_B        197, 204, 202     300, 310, 306
+against A, B, C at 50 ps
+(ps)
+=========================  ================  ================
+
+X falls sooner than in wd_th22n_1 (338 ps against 385 ps from A at
+typ_3p30V_25C, 515 ps against 591 ps at slow_3p00V_125C), so Z rises no more
+slowly through the three-high chains than through the two-high stack of
+wd_th22n_1. X rises later (357 ps against 307 ps, and 557 ps against
+469 ps), because Z falls through four NMOS in series with a single foot
+device shared by both set chains. The inputs carry 15 fF each, six gates of
+the template width, against 9 fF on wd_th22n_1.
+
+4.4 wd_th12i_1
+--------------
+
+wd_th12i_1 is an inverting TH12 gate, a NOR2. Y is 0 while A or B is
+asserted and 1 while both are deasserted. It has no hysteresis and no
+storage node. It serves as the completion detector of one dual-rail bit,
+whose output requests DATA while both rails are NULL.
+
+The pins are listed below.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+A        input      data input
+B        input      data input
+Y        output     !(A | B)
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+The pull-up is two chains of two PMOS in parallel, so that Y rises about as
+quickly as the output inverter of the hysteresis cells, and each input drives
+two NFET fingers in parallel on the same columns. The schematic is
+cdl/wd_th12i_1.cdl, and the devices are listed below.
+
+=========  =====  ========  ========  ==========================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ==========================================
+NFET       4      1.00      0.45      two per input, in parallel
+PFET       4      1.60      0.45      two chains of two
+=========  =====  ========  ========  ==========================================
+
+The cell is 9 sites wide (4.32 x 5.46 um, 23.5872 um2 in the signoff run of
+this revision), in the gate order B, A, A, B with no diffusion break. Y is
+strapped from track 2 to track 11 at both ends of the strip and joins the
+middle NFET node on track 3. The pins and their Via1 landings are listed
+below.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+A        5      1.68, 2.16
+B        7      1.20 to 3.12, every site
+Y        6      0.72 to 3.60, every site
+=======  =====  ========================================
+
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+from the characterisation of this revision. Energy is the internal energy
+of a rise plus a fall of Y from that pin.
+
+=========================  ================  ================
+Figure                     typ_3p30V_25C     slow_3p00V_125C
+=========================  ================  ================
+A to Y, rise / fall (ps)   176 / 83          268 / 112
+B to Y, rise / fall (ps)   172 / 77          256 / 104
+Y slew, rise / fall (ps)   181 / 70          288 / 93
+Energy from A (fJ)         127               103
+Capacitance A, B (fF)      10.2, 10.3        9.8, 9.9
+Leakage, mean of 4         1.03 pW           160 pW
+states
+=========================  ================  ================
+
+Y falls twice as fast as it rises, since the pull-down has four fingers
+against the two chains of the pull-up. The fall internal energy is slightly
+negative at 20 fF (-7 fJ from A), because the rising input returns charge
+to VDD through the gate overlap of the PMOS, so rise plus fall is the figure
+to use.
+
+4.5 wd_tap
 ----------
 
 wd_tap is two sites wide and contains the template frame alone: both rails,

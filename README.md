@@ -21,9 +21,9 @@ Two commands do all the set-up on a fresh machine, from the project's root:
     make test    # build, run pytest and signoff run signoff/wudrel.toml
 
 `make` runs the layout macros, writes LEF, extracts the cells with
-`signoff extract`, characterises them into build/lib (about two minutes on
-8 cores) and writes the Verilog models, whose delays come from the typical
-Liberty. `make update-views` copies the built LEF, Liberty and Verilog into
+`signoff extract`, characterises them into build/lib (about eight minutes
+on 8 cores, most of it for wd_th33n_1) and writes the Verilog models, whose
+delays come from the typical Liberty. `make update-views` copies the built LEF, Liberty and Verilog into
 lef/, lib/ and verilog/ for a commit.
 
 ## Tools
@@ -37,10 +37,13 @@ OPEN means that every failing item stands in signoff/pending with its reason.
 
 ## Cells
 
-| Cell       | Function                                  | Pins          | Sites |
-|------------|-------------------------------------------|---------------|-------|
-| wd_th22n_1 | TH22 with reset to 0 (RESET_B active low) | A B RESET_B X | 14    |
-| wd_tap     | substrate and well tap                    | none          | 2     |
+| Cell       | Function                                  | Pins            | Sites |
+|------------|-------------------------------------------|-----------------|-------|
+| wd_th12i_1 | inverting TH12 (NOR2)                     | A B Y           | 9     |
+| wd_th22_1  | TH22 (C-element)                          | A B X           | 12    |
+| wd_th22n_1 | TH22 with reset to 0 (RESET_B active low) | A B RESET_B X   | 14    |
+| wd_th33n_1 | TH33 with reset to 0 (RESET_B active low) | A B C RESET_B X | 23    |
+| wd_tap     | substrate and well tap                    | none            | 2     |
 
 The other cells of the library are listed in signoff/pending until they are
 drawn.
