@@ -298,6 +298,36 @@ module Wudrel
       wire(net, x - half, bottom - half - endcap, x + half, top + half + endcap)
     end
 
+    # contacts on a node column at the given tracks, joined by a strap that
+    # also reaches y where y is given
+    def node_strap(net, x, tracks, y = nil)
+      tracks.each { |k| contact(x, track(k)) }
+      ends = tracks.map { |k| track(k) }
+      ends << y if y
+      strap(net, x, ends.min, ends.max)
+    end
+
+    # The N and P halves of a net meet only through a GatPoly column, so that
+    # none of its metal crosses the gate contact tracks between low and high.
+    def join_through_gate(net, columns, i, low, high)
+      x = columns.gate_centre(i)
+      gate_contact(columns, i, low + 1)
+      strap(net, x, track(low), track(low + 1))
+      gate_contact(columns, i, high - 1)
+      strap(net, x, track(high - 1), track(high))
+    end
+
+    # output node at the left end of both strips, with its pin line on the
+    # middle gate contact track out to the gate column of its hold devices
+    def output_node(net, columns, hold_column, port_x)
+      x = columns.node_centre[0]
+      middle = (template('gate_contact_track_min') + template('gate_contact_track_max')) / 2
+      node_strap(net, x, [2, 3, 9, 10, 11])
+      gate_contact(columns, hold_column, middle)
+      pin_line(net, track(middle), x, columns.gate_centre(hold_column))
+      port(net, port_x, track(middle))
+    end
+
     # horizontal line of Metal1 width on a track, with endcaps over contacts
     def line(net, y, x1, x2)
       half = kit('M1.a') / 2.0

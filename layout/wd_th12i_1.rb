@@ -30,23 +30,14 @@ node = strip.node_centre
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-[node[1], node[3]].each do |x|
-  cell.contact(x, cell.track(2))
-  cell.strap('VSS', x, 0, cell.track(2))
-end
-
-[9, 10, 11].each { |k| cell.contact(node[2], cell.track(k)) }
-cell.strap('VDD', node[2], cell.track(9), height)
+[node[1], node[3]].each { |x| cell.node_strap('VSS', x, [2], 0) }
+cell.node_strap('VDD', node[2], [9, 10, 11], height)
 
 # ----------------------------------------------------------------------------
 # Output Y
 # ----------------------------------------------------------------------------
-[node[0], node[4]].each do |x|
-  [2, 3, 9, 10, 11].each { |k| cell.contact(x, cell.track(k)) }
-  cell.strap('Y', x, cell.track(2), cell.track(11))
-end
-[2, 3].each { |k| cell.contact(node[2], cell.track(k)) }
-cell.strap('Y', node[2], cell.track(2), cell.track(3))
+[node[0], node[4]].each { |x| cell.node_strap('Y', x, [2, 3, 9, 10, 11]) }
+cell.node_strap('Y', node[2], [2, 3])
 cell.line('Y', cell.track(3), node[0], node[4])
 
 cell.pin_line('Y', cell.track(6), node[0], node[4])

@@ -30,49 +30,32 @@ node = strip.node_centre
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-[2, 3].each { |k| cell.contact(node[1], cell.track(k)) }
-cell.strap('VSS', node[1], 0, cell.track(3))
-cell.contact(node[5], cell.track(2))
-cell.strap('VSS', node[5], 0, cell.track(2))
-
-[9, 10, 11].each { |k| cell.contact(node[1], cell.track(k)) }
-cell.strap('VDD', node[1], cell.track(9), height)
-cell.contact(node[5], cell.track(11))
-cell.strap('VDD', node[5], cell.track(11), height)
+cell.node_strap('VSS', node[1], [2, 3], 0)
+cell.node_strap('VSS', node[5], [2], 0)
+cell.node_strap('VDD', node[1], [9, 10, 11], height)
+cell.node_strap('VDD', node[5], [11], height)
 
 # ----------------------------------------------------------------------------
 # Hold nodes n2 and p2
 # ----------------------------------------------------------------------------
 [node[4], node[6]].each do |x|
-  [2, 3].each { |k| cell.contact(x, cell.track(k)) }
-  cell.strap('n2', x, cell.track(2), cell.track(3))
+  cell.node_strap('n2', x, [2, 3])
+  cell.node_strap('p2', x, [9, 10, 11])
 end
 cell.line('n2', cell.track(3), node[4], node[6])
-
-[node[4], node[6]].each do |x|
-  [9, 10, 11].each { |k| cell.contact(x, cell.track(k)) }
-  cell.strap('p2', x, cell.track(9), cell.track(11))
-end
 cell.line('p2', cell.track(10), node[4], node[6])
 
 # ----------------------------------------------------------------------------
 # Storage node Z
 # ----------------------------------------------------------------------------
-# The N and P halves of Z meet only through the output gate column, so that
-# no Z metal crosses tracks 5 to 7 and the X line passes between them.
+# The X line passes between the gate contacts of the output column.
 output_gate = strip.gate_centre(0)
 
-[2, 3].each { |k| cell.contact(node[3], cell.track(k)) }
-cell.strap('Z', node[3], cell.track(2), cell.track(4))
+cell.node_strap('Z', node[3], [2, 3], cell.track(4))
 cell.line('Z', cell.track(4), output_gate, node[3])
-cell.gate_contact(strip, 0, 5)
-cell.strap('Z', output_gate, cell.track(4), cell.track(5))
-
-[9, 10, 11].each { |k| cell.contact(node[3], cell.track(k)) }
-cell.strap('Z', node[3], cell.track(8), cell.track(11))
+cell.node_strap('Z', node[3], [9, 10, 11], cell.track(8))
 cell.line('Z', cell.track(8), output_gate, node[3])
-cell.gate_contact(strip, 0, 7)
-cell.strap('Z', output_gate, cell.track(7), cell.track(8))
+cell.join_through_gate('Z', strip, 0, 4, 8)
 
 cell.storage('Z', cell.box(strip.gate_right(2), n_bottom, strip.gate_left[3], n_top))
 cell.storage('Z', cell.box(strip.gate_right(2), p_bottom, strip.gate_left[3], p_top))
@@ -80,11 +63,7 @@ cell.storage('Z', cell.box(strip.gate_right(2), p_bottom, strip.gate_left[3], p_
 # ----------------------------------------------------------------------------
 # Output X
 # ----------------------------------------------------------------------------
-[2, 3, 9, 10, 11].each { |k| cell.contact(node[0], cell.track(k)) }
-cell.strap('X', node[0], cell.track(2), cell.track(11))
-cell.gate_contact(strip, 3, 6)
-cell.pin_line('X', cell.track(6), node[0], strip.gate_centre(3))
-cell.port('X', cell.site_centre(3), cell.track(6))
+cell.output_node('X', strip, 3, cell.site_centre(3))
 
 # ----------------------------------------------------------------------------
 # Inputs

@@ -30,56 +30,41 @@ node = strip.node_centre
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-[2, 3].each { |k| cell.contact(node[1], cell.track(k)) }
-cell.strap('VSS', node[1], 0, cell.track(3))
-
-[9, 10, 11].each { |k| cell.contact(node[1], cell.track(k)) }
-cell.strap('VDD', node[1], cell.track(9), height)
-cell.contact(node[6], cell.track(11))
-cell.strap('VDD', node[6], cell.track(11), height)
+cell.node_strap('VSS', node[1], [2, 3], 0)
+cell.node_strap('VDD', node[1], [9, 10, 11], height)
+cell.node_strap('VDD', node[6], [11], height)
 
 # ----------------------------------------------------------------------------
 # Foot n3 and hold1 node n2
 # ----------------------------------------------------------------------------
-[2, 3].each { |k| cell.contact(node[2], cell.track(k)) }
-cell.strap('n3', node[2], cell.track(2), cell.track(3))
+cell.node_strap('n3', node[2], [2, 3])
 cell.contact(node[4], cell.track(3))
 cell.line('n3', cell.track(3), node[2], node[4])
 
 cell.contact(node[3], cell.track(2))
-[2, 3].each { |k| cell.contact(node[7], cell.track(k)) }
-cell.strap('n2', node[7], cell.track(2), cell.track(3))
+cell.node_strap('n2', node[7], [2, 3])
 cell.line('n2', cell.track(2), node[3], node[7])
 
 # ----------------------------------------------------------------------------
 # Hold0 node p2
 # ----------------------------------------------------------------------------
-[10, 11].each { |k| cell.contact(node[3], cell.track(k)) }
-cell.strap('p2', node[3], cell.track(10), cell.track(11))
-[9, 10, 11].each { |k| cell.contact(node[7], cell.track(k)) }
-cell.strap('p2', node[7], cell.track(9), cell.track(11))
+cell.node_strap('p2', node[3], [10, 11])
+cell.node_strap('p2', node[7], [9, 10, 11])
 cell.line('p2', cell.track(10), node[3], node[7])
 
 # ----------------------------------------------------------------------------
 # Storage node Z
 # ----------------------------------------------------------------------------
-# The N and P halves of Z meet only through the output gate column, so that
-# no Z metal crosses tracks 5 to 7 and the X line passes between them.
+# The X line passes between the gate contacts of the output column.
 output_gate = strip.gate_centre(0)
 
-cell.contact(node[6], cell.track(3))
-cell.strap('Z', node[6], cell.track(3), cell.track(4))
+cell.node_strap('Z', node[6], [3], cell.track(4))
 cell.line('Z', cell.track(4), output_gate, node[6])
-cell.gate_contact(strip, 0, 5)
-cell.strap('Z', output_gate, cell.track(4), cell.track(5))
 
-[9, 10, 11].each { |k| cell.contact(node[2], cell.track(k)) }
-cell.strap('Z', node[2], cell.track(8), cell.track(11))
-cell.contact(node[4], cell.track(9))
-cell.strap('Z', node[4], cell.track(8), cell.track(9))
+cell.node_strap('Z', node[2], [9, 10, 11], cell.track(8))
+cell.node_strap('Z', node[4], [9], cell.track(8))
 cell.line('Z', cell.track(8), output_gate, node[4])
-cell.gate_contact(strip, 0, 7)
-cell.strap('Z', output_gate, cell.track(7), cell.track(8))
+cell.join_through_gate('Z', strip, 0, 4, 8)
 
 cell.storage('Z', cell.box(strip.gate_right(5), n_bottom, strip.gate_left[6], n_top))
 cell.storage('Z', cell.box(strip.gate_right(1), p_bottom, strip.gate_left[2], p_top))
@@ -88,11 +73,7 @@ cell.storage('Z', cell.box(strip.gate_right(3), p_bottom, strip.gate_left[4], p_
 # ----------------------------------------------------------------------------
 # Output X
 # ----------------------------------------------------------------------------
-[2, 3, 9, 10, 11].each { |k| cell.contact(node[0], cell.track(k)) }
-cell.strap('X', node[0], cell.track(2), cell.track(11))
-cell.gate_contact(strip, 6, 6)
-cell.pin_line('X', cell.track(6), node[0], strip.gate_centre(6))
-cell.port('X', cell.site_centre(5), cell.track(6))
+cell.output_node('X', strip, 6, cell.site_centre(5))
 
 # ----------------------------------------------------------------------------
 # Inputs

@@ -34,17 +34,10 @@ node = strip.node_centre
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-[2, 3].each { |k| cell.contact(node[1], cell.track(k)) }
-cell.strap('VSS', node[1], 0, cell.track(3))
-
-[9, 10, 11].each { |k| cell.contact(node[1], cell.track(k)) }
-cell.strap('VDD', node[1], cell.track(9), height)
-[5, 11].each do |i|
-  cell.contact(node[i], cell.track(11))
-  cell.strap('VDD', node[i], cell.track(11), height)
-end
-[10, 11].each { |k| cell.contact(node[13], cell.track(k)) }
-cell.strap('VDD', node[13], cell.track(10), height)
+cell.node_strap('VSS', node[1], [2, 3], 0)
+cell.node_strap('VDD', node[1], [9, 10, 11], height)
+[5, 11].each { |i| cell.node_strap('VDD', node[i], [11], height) }
+cell.node_strap('VDD', node[13], [10, 11], height)
 
 # ----------------------------------------------------------------------------
 # Foot n3 and hold1 node n2
@@ -58,37 +51,23 @@ cell.line('n2', cell.track(3), node[4], node[6])
 # ----------------------------------------------------------------------------
 # Hold0 node p2
 # ----------------------------------------------------------------------------
-[4, 12].each do |i|
-  [9, 10].each { |k| cell.contact(node[i], cell.track(k)) }
-  cell.strap('p2', node[i], cell.track(9), cell.track(10))
-end
+[4, 12].each { |i| cell.node_strap('p2', node[i], [9, 10]) }
 cell.line('p2', cell.track(10), node[4], node[12])
 
 # ----------------------------------------------------------------------------
 # Storage node Z
 # ----------------------------------------------------------------------------
-# The NFET half of Z runs on track 4 and the PFET half on track 8. They meet
-# only through the output gate column, so that no Z metal crosses tracks 5
-# to 7, where the inputs run.
+# The NFET half of Z runs on track 4 and the PFET half on track 8, clear of
+# the input lines on tracks 5 to 7.
 output_gate = strip.gate_centre(0)
 
-[3, 10].each do |i|
-  cell.contact(node[i], cell.track(3))
-  cell.strap('Z', node[i], cell.track(3), cell.track(4))
-end
+[3, 10].each { |i| cell.node_strap('Z', node[i], [3], cell.track(4)) }
 cell.line('Z', cell.track(4), output_gate, node[10])
-cell.gate_contact(strip, 0, 5)
-cell.strap('Z', output_gate, cell.track(4), cell.track(5))
 
-[2, 3].each do |i|
-  [9, 10].each { |k| cell.contact(node[i], cell.track(k)) }
-  cell.strap('Z', node[i], cell.track(8), cell.track(10))
-end
-cell.contact(node[8], cell.track(9))
-cell.strap('Z', node[8], cell.track(8), cell.track(9))
+[2, 3].each { |i| cell.node_strap('Z', node[i], [9, 10], cell.track(8)) }
+cell.node_strap('Z', node[8], [9], cell.track(8))
 cell.line('Z', cell.track(8), output_gate, node[8])
-cell.gate_contact(strip, 0, 7)
-cell.strap('Z', output_gate, cell.track(7), cell.track(8))
+cell.join_through_gate('Z', strip, 0, 4, 8)
 
 cell.storage('Z', cell.box(strip.breaks[2][1], n_bottom, strip.gate_left[3], n_top))
 cell.storage('Z', cell.box(strip.gate_right(9), n_bottom, strip.gate_left[10], n_top))
@@ -98,11 +77,7 @@ cell.storage('Z', cell.box(strip.gate_right(7), p_bottom, strip.gate_left[8], p_
 # ----------------------------------------------------------------------------
 # Output X
 # ----------------------------------------------------------------------------
-[2, 3, 9, 10, 11].each { |k| cell.contact(node[0], cell.track(k)) }
-cell.strap('X', node[0], cell.track(2), cell.track(11))
-cell.gate_contact(strip, 3, 6)
-cell.pin_line('X', cell.track(6), node[0], strip.gate_centre(3))
-cell.port('X', cell.site_centre(2), cell.track(6))
+cell.output_node('X', strip, 3, cell.site_centre(2))
 
 # ----------------------------------------------------------------------------
 # Inputs

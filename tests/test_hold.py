@@ -30,7 +30,7 @@ STATES = {
 
 
 def node(levels, output):
-    return hold.Node(tuple(levels), output)
+    return thmn.Node(tuple(levels), output)
 
 
 def covered_pairs(steps):

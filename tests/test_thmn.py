@@ -207,3 +207,24 @@ def test_unknown_level():
         thmn.next_state("wd_th22_1", 0, {"A": 1, "B": "x"})
     with pytest.raises(thmn.ThmnError, match="state is None"):
         thmn.next_state("wd_th22_1", None, {"A": 1, "B": 0})
+
+
+# ----------------------------------------------------------------------------
+# Setting vectors
+# ----------------------------------------------------------------------------
+def test_setting_nodes_of_th22n():
+    # pins A B RESET_B
+    found = {(node.levels, node.output) for node in thmn.setting_nodes("wd_th22n_1")}
+    assert found == {((0, 0, 0), 0), ((0, 1, 0), 0), ((1, 0, 0), 0), ((1, 1, 0), 0),
+                     ((0, 0, 1), 0), ((1, 1, 1), 1)}
+
+
+def test_every_vector_sets_a_cell_without_hysteresis():
+    found = [(node.levels, node.output) for node in thmn.setting_nodes("wd_th12i_1")]
+    assert found == [((0, 0), 1), ((0, 1), 0), ((1, 0), 0), ((1, 1), 0)]
+
+
+def test_following_takes_the_definition():
+    held = thmn.Node((1, 1, 1), 1)
+    assert thmn.following("wd_th22n_1", held, (1, 0, 1)) == thmn.Node((1, 0, 1), 1)
+    assert thmn.following("wd_th22n_1", held, (1, 0, 0)) == thmn.Node((1, 0, 0), 0)

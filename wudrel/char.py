@@ -32,6 +32,7 @@ from itertools import product
 from pathlib import Path
 
 from wudrel import liberty, thmn
+from wudrel.thmn import Node
 from wudrel.rules import ROOT, shown
 from wudrel.verilog import EMPTY_CELLS
 
@@ -214,12 +215,6 @@ def area(name, folder=LEF_DIR):
 # States, arcs and races from the THmn definition
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
-class Node:
-    levels: tuple       # input levels, in the cell's pin order
-    output: int
-
-
-@dataclass(frozen=True)
 class Case:
     """A run of input vectors from power-up, then one pin moves."""
     pin: str
@@ -232,8 +227,7 @@ def follow(cell, node, pin):
     levels = list(node.levels)
     at = cell.pins.index(pin)
     levels[at] = 1 - levels[at]
-    levels = tuple(levels)
-    return Node(levels, thmn.next_state(cell, node.output, dict(zip(cell.pins, levels))))
+    return thmn.following(cell, node, levels)
 
 
 @functools.cache
@@ -246,12 +240,9 @@ def explore(cell):
     """
     cell = thmn.lookup(cell)
     paths, queue = {}, deque()
-    for levels in product((0, 1), repeat=len(cell.pins)):
-        outcomes = {thmn.next_state(cell, state, dict(zip(cell.pins, levels))) for state in (0, 1)}
-        if len(outcomes) == 1:
-            node = Node(levels, outcomes.pop())
-            paths[node] = (levels,)
-            queue.append(node)
+    for node in thmn.setting_nodes(cell):
+        paths[node] = (node.levels,)
+        queue.append(node)
     moves = {}
     while queue:
         node = queue.popleft()

@@ -14,6 +14,7 @@ from itertools import permutations, product
 from pathlib import Path
 
 from wudrel import liberty, thmn
+from wudrel.thmn import Node, following
 from wudrel.rules import ROOT, shown
 
 MODEL_DIR   = ROOT / "build" / "verilog"
@@ -38,12 +39,6 @@ class HoldError(Exception):
 # Sequence from the THmn definition
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
-class Node:
-    levels: tuple       # input levels, in the cell's pin order
-    output: int
-
-
-@dataclass(frozen=True)
 class Step:
     levels: tuple
     order: tuple        # pins in the order they move
@@ -52,17 +47,12 @@ class Step:
     covers: bool        # first application of the pair (before, levels)
 
 
-def following(cell, node, levels):
-    return Node(levels, thmn.next_state(cell, node.output, dict(zip(cell.pins, levels))))
-
-
 def power_up(cell):
     cell = thmn.lookup(cell)
-    for levels in product((0, 1), repeat=len(cell.pins)):
-        outcomes = {thmn.next_state(cell, state, dict(zip(cell.pins, levels))) for state in (0, 1)}
-        if len(outcomes) == 1:
-            return Node(levels, outcomes.pop())
-    raise HoldError(f"{cell.name}: no input vector sets the output from an unknown state")
+    setting = thmn.setting_nodes(cell)
+    if not setting:
+        raise HoldError(f"{cell.name}: no input vector sets the output from an unknown state")
+    return setting[0]
 
 
 def states(cell):

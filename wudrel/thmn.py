@@ -83,17 +83,36 @@ def vectors(cell):
 
 
 # ----------------------------------------------------------------------------
-# Reachable states
+# States
 # ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Node:
+    levels: tuple       # input levels, in the cell's pin order
+    output: int
+
+
+def following(cell, node, levels):
+    """The state after the input levels are applied in the state node."""
+    cell = lookup(cell)
+    return Node(tuple(levels), next_state(cell, node.output, dict(zip(cell.pins, levels))))
+
+
+def setting_nodes(cell):
+    """The states that a vector sets whatever the state before it, in vector order."""
+    cell = lookup(cell)
+    found = []
+    for inputs in vectors(cell):
+        outcomes = {next_state(cell, state, inputs) for state in (0, 1)}
+        if len(outcomes) == 1:
+            found.append(Node(tuple(inputs.values()), outcomes.pop()))
+    return found
+
+
 def reachable_states(cell):
     # The state at power-up is unknown, so the search starts from the states
     # that some vector sets whatever the state was before.
     cell = lookup(cell)
-    found = set()
-    for inputs in vectors(cell):
-        outcomes = {next_state(cell, state, inputs) for state in (0, 1)}
-        if len(outcomes) == 1:
-            found |= outcomes
+    found = {node.output for node in setting_nodes(cell)}
 
     frontier = sorted(found)
     while frontier:
