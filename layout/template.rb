@@ -317,12 +317,24 @@ module Wudrel
       strap(net, x, track(high - 1), track(high))
     end
 
+    # signal tracks on which a contact keeps Cnt.c inside diffusion from
+    # bottom to top
+    def contact_tracks(bottom, top)
+      margin = kit('Cnt.a') / 2.0 + kit('Cnt.c')
+      (template('signal_track_min')..template('signal_track_max')).select do |k|
+        database_units(track(k) - margin) >= database_units(bottom) &&
+          database_units(track(k) + margin) <= database_units(top)
+      end
+    end
+
     # output node at the left end of both strips, with its pin line on the
     # middle gate contact track out to the gate column of its hold devices
     def output_node(net, columns, hold_column, port_x)
       x = columns.node_centre[0]
       middle = (template('gate_contact_track_min') + template('gate_contact_track_max')) / 2
-      node_strap(net, x, [2, 3, 9, 10, 11])
+      tracks = contact_tracks(template('nfet_bottom'), template('nfet_top')) +
+               contact_tracks(template('pfet_bottom'), template('pfet_top'))
+      node_strap(net, x, tracks)
       gate_contact(columns, hold_column, middle)
       pin_line(net, track(middle), x, columns.gate_centre(hold_column))
       port(net, port_x, track(middle))
