@@ -347,12 +347,18 @@ The findings and their coverage are listed below.
        the gate nets A, B and C, which overlap in every Euler order, and X
        and Z must also cross the strip.
      - medium
-     - X is placed next to the output stage, Z is split over both ends of
-       the strip and joined on tracks 4 and 8, and the hold node is joined
-       on tracks 3 and 9. Its reset network is sized so that Z rises no more
-       slowly than in wd_th22n_1.
-     - signoff drc, lvs and lef on wd_th33n_1, and its delay figures (not
-       drawn yet).
+     - The X column is the third from the output stage, after RESET_B and
+       a break in the NFET strip, so that X reaches its hold gates on
+       track 6 before the input lines start. A, B and C then take tracks 5,
+       6 and 7 over the rest of the strip. The halves of Z run on tracks 4
+       and 8 and meet through the output gate column, and the hold nodes
+       join on tracks 3 (n2) and 10 (p2). Set and reset are each two chains
+       of three devices in parallel, so that Z rises no more slowly than in
+       wd_th22n_1. The cell is 23 sites wide.
+     - signoff drc, lvs, lef and abutment on wd_th33n_1, and its delay
+       figures in doc/library.rst, section 4.3: X falls from A in 338 ps
+       against 385 ps for wd_th22n_1 at typ_3p30V_25C, and in 515 ps
+       against 591 ps at slow_3p00V_125C, into 20 fF.
 
 4. Second reading of the design
 ===============================

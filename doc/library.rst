@@ -243,10 +243,23 @@ each kind of figure against fresh ngspice runs. The rebuilt check holds
 lib/ to build/lib/ within 1 %. ``make update-views`` copies the built Liberty
 into lib/.
 
-In the .ci/run of this revision on a fresh clone, on 8 cores, each session
-of wd_th22n_1 ran 1254 transients and the operating points of its 10 states:
-110 s at typ_3p30V_25C and 99 s at slow_3p00V_125C, side by side, so the
-characterisation step took 110 s.
+The sessions of a .ci/run on a fresh clone, on 8 cores, with the cells and
+the characteriser of this revision, are listed below. All eight ran side by
+side, so the characterisation step took as long as the longest, 447 s.
+
+==============  ==========  ====================  ====================
+Cell            Transients  typ_3p30V_25C (s)     slow_3p00V_125C (s)
+==============  ==========  ====================  ====================
+wd_th12i_1      420         17                    17
+wd_th22_1       252         22                    20
+wd_th22n_1      1254        118                   102
+wd_th33n_1      2350        446                   404
+==============  ==========  ====================  ====================
+
+wd_th33n_1 needs 14 runs of RESET_B's clear arc at each grid point, one for
+each of its 7 side states and two paths into each, and 6 races of 135
+transients each. Each of its transients also takes about twice as long
+as one of wd_th22n_1.
 
 
 3. Hold test
