@@ -141,18 +141,16 @@ entry of a delay table is the slowest of these runs, each entry of a slew
 table the largest, and each entry of an energy table comes from the run whose
 delay was taken. For wd_th22n_1 the arcs are:
 
-==================  =======================  ================================  ==========
-Arc                 Timing type and sense    Side states (A B RESET_B, X)      Runs
-==================  =======================  ================================  ==========
-A rise to X rise    combinational, positive  0 1 1, X=0                        2
-A fall to X fall    combinational, positive  1 0 1, X=1                        1
-B rise to X rise    combinational, positive  1 0 1, X=0                        2
-B fall to X fall    combinational, positive  0 1 1, X=1                        1
-RESET_B fall        clear, positive          1 1 1, 0 1 1, 1 0 1, all X=1      4
-to X fall
-RESET_B rise        combinational, positive  1 1 0, X=0 (release with DATA)    2
-to X rise
-==================  =======================  ================================  ==========
+======================  =======================  ================================  ====
+Arc                     Timing type and sense    Side states (A B RESET_B, X)      Runs
+======================  =======================  ================================  ====
+A rise to X rise        combinational, positive  0 1 1, X=0                        2
+A fall to X fall        combinational, positive  1 0 1, X=1                        1
+B rise to X rise        combinational, positive  1 0 1, X=0                        2
+B fall to X fall        combinational, positive  0 1 1, X=1                        1
+RESET_B fall to X fall  clear, positive          1 1 1, 0 1 1, 1 0 1, all X=1      4
+RESET_B rise to X rise  combinational, positive  1 1 0, X=0 (release with DATA)    2
+======================  =======================  ================================  ====
 
 The other figures are measured as follows.
 
@@ -395,23 +393,22 @@ The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
 from the characterisation of this revision (section 2). Each delay is that of
 the slowest side state. Energy is the internal energy of a rise plus a fall
 of X from that pin, without the load's C x VDD^2 (218 fJ at typ_3p30V_25C).
+Recovery is that of RESET_B against the fall of each input, at 50 ps on
+both pins.
 
-=========================  ================  ================
-Figure                     typ_3p30V_25C     slow_3p00V_125C
-=========================  ================  ================
-A to X, rise / fall (ps)   307 / 385         469 / 591
-B to X, rise / fall (ps)   327 / 363         502 / 550
-RESET_B fall to X (ps)     288               421
-RESET_B rise to X (ps)     333               511
-X slew, rise / fall (ps)   217 / 159         338 / 239
-Energy from A (fJ)         311               250
-Capacitance A, B,          9.3, 8.8, 5.3     9.0, 8.4, 5.1
-RESET_B (fF)
-Leakage, mean of 10        1.24 pW           181 pW
-states
-Recovery of RESET_B        166, 162          256, 250
-against A, B at 50 ps (ps)
-=========================  ================  ================
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to X, rise / fall (ps)            307 / 385               469 / 591
+B to X, rise / fall (ps)            327 / 363               502 / 550
+RESET_B fall to X (ps)              288                     421
+RESET_B rise to X (ps)              333                     511
+X slew, rise / fall (ps)            217 / 159               338 / 239
+Energy from A (fJ)                  311                     250
+Capacitance A, B, RESET_B (fF)      9.3, 8.8, 5.3           9.0, 8.4, 5.1
+Leakage, mean of 10 states          1.24 pW                 181 pW
+Recovery against A, B (ps)          166, 162                256, 250
+==================================  ======================  ======================
 
 X falls more slowly than it rises: its fall waits for Z to rise through two
 thick-oxide PMOS in series, and its rise for Z to fall through three NMOS in
@@ -473,17 +470,16 @@ X        6      0.72 to 2.64, every site
 The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
 from the characterisation of this revision, taken as for wd_th22n_1.
 
-=========================  ================  ================
-Figure                     typ_3p30V_25C     slow_3p00V_125C
-=========================  ================  ================
-A to X, rise / fall (ps)   284 / 313         429 / 467
-B to X, rise / fall (ps)   271 / 305         414 / 459
-X slew, rise / fall (ps)   194 / 132         305 / 196
-Energy from A (fJ)         274               223
-Capacitance A, B (fF)      9.2, 10.4         8.8, 10.0
-Leakage, mean of 6         1.25 pW           160 pW
-states
-=========================  ================  ================
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to X, rise / fall (ps)            284 / 313               429 / 467
+B to X, rise / fall (ps)            271 / 305               414 / 459
+X slew, rise / fall (ps)            194 / 132               305 / 196
+Energy from A (fJ)                  274                     223
+Capacitance A, B (fF)               9.2, 10.4               8.8, 10.0
+Leakage, mean of 6 states           1.25 pW                 160 pW
+==================================  ======================  ======================
 
 Without the reset devices, whose foot sits in series with set and hold1 and
 whose pull-up loads Z, X rises 23 ps to 56 ps and falls 58 ps to 72 ps
@@ -560,24 +556,20 @@ X        6      0.72 to 2.64, every site
 The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
 from the characterisation of this revision, taken as for wd_th22n_1.
 
-=========================  ================  ================
-Figure                     typ_3p30V_25C     slow_3p00V_125C
-=========================  ================  ================
-A to X, rise / fall (ps)   357 / 338         557 / 515
-B to X, rise / fall (ps)   353 / 339         551 / 497
-C to X, rise / fall (ps)   356 / 339         550 / 518
-RESET_B fall to X (ps)     366               538
-RESET_B rise to X (ps)     408               623
-X slew, rise / fall (ps)   209 / 137         325 / 205
-Energy from A (fJ)         351               286
-Capacitance A, B, C,       15.3, 15.2, 14.7, 14.8, 14.7, 14.2,
-RESET_B (fF)               5.3               5.1
-Leakage, mean of 22        1.39 pW           199 pW
-states
-Recovery of RESET_B        197, 204, 202     300, 310, 306
-against A, B, C at 50 ps
-(ps)
-=========================  ================  ================
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to X, rise / fall (ps)            357 / 338               557 / 515
+B to X, rise / fall (ps)            353 / 339               551 / 497
+C to X, rise / fall (ps)            356 / 339               550 / 518
+RESET_B fall to X (ps)              366                     538
+RESET_B rise to X (ps)              408                     623
+X slew, rise / fall (ps)            209 / 137               325 / 205
+Energy from A (fJ)                  351                     286
+Capacitance A, B, C, RESET_B (fF)   15.3, 15.2, 14.7, 5.3   14.8, 14.7, 14.2, 5.1
+Leakage, mean of 22 states          1.39 pW                 199 pW
+Recovery against A, B, C (ps)       197, 204, 202           300, 310, 306
+==================================  ======================  ======================
 
 X falls sooner than in wd_th22n_1 (338 ps against 385 ps from A at
 typ_3p30V_25C, 515 ps against 591 ps at slow_3p00V_125C), so Z rises no more
@@ -637,17 +629,16 @@ The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
 from the characterisation of this revision. Energy is the internal energy
 of a rise plus a fall of Y from that pin.
 
-=========================  ================  ================
-Figure                     typ_3p30V_25C     slow_3p00V_125C
-=========================  ================  ================
-A to Y, rise / fall (ps)   176 / 83          268 / 112
-B to Y, rise / fall (ps)   172 / 77          256 / 104
-Y slew, rise / fall (ps)   181 / 70          288 / 93
-Energy from A (fJ)         127               103
-Capacitance A, B (fF)      10.2, 10.3        9.8, 9.9
-Leakage, mean of 4         1.03 pW           160 pW
-states
-=========================  ================  ================
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to Y, rise / fall (ps)            176 / 83                268 / 112
+B to Y, rise / fall (ps)            172 / 77                256 / 104
+Y slew, rise / fall (ps)            181 / 70                288 / 93
+Energy from A (fJ)                  127                     103
+Capacitance A, B (fF)               10.2, 10.3              9.8, 9.9
+Leakage, mean of 4 states           1.03 pW                 160 pW
+==================================  ======================  ======================
 
 Y falls twice as fast as it rises, since the pull-down has four fingers
 against the two chains of the pull-up. The fall internal energy is slightly
