@@ -257,6 +257,20 @@ module Wudrel
       columns.pieces(filled).each { |left, right| rect('Activ', left, bottom, right, top) }
     end
 
+    # the NFET and PFET strips over the columns with the gates across both; a
+    # break listed in p_filled is drawn through in the PFET strip
+    def transistors(columns, p_filled = [])
+      diffusion(columns, template('nfet_bottom'), template('nfet_top'))
+      diffusion(columns, template('pfet_bottom'), template('pfet_top'), p_filled)
+      gates(columns, template('nfet_bottom'), template('pfet_top'))
+    end
+
+    # storage-node diffusion of the NFET (:n) or PFET (:p) strip between x1 and x2
+    def storage_region(node, strip, x1, x2)
+      kind = { n: 'nfet', p: 'pfet' }.fetch(strip)
+      storage(node, box(x1, template("#{kind}_bottom"), x2, template("#{kind}_top")))
+    end
+
     # straight gate columns from below the lowest to above the highest Activ
     def gates(columns, bottom, top)
       extension = kit('Gat.c')

@@ -7,10 +7,6 @@ require_relative 'template'
 cell = Wudrel::Cell.new('wd_th12i_1', 9)
 cell.frame
 
-n_bottom = cell.template('nfet_bottom')
-n_top = cell.template('nfet_top')
-p_bottom = cell.template('pfet_bottom')
-p_top = cell.template('pfet_top')
 height = cell.template('row_height')
 
 # ----------------------------------------------------------------------------
@@ -22,9 +18,7 @@ height = cell.template('row_height')
 # c1 and d1 carry no contact but keep the spacing of the contacted N nodes.
 strip = cell.columns(cell.template('activ_edge_space'), %w[B A A B],
                      [true, true, true, true, true])
-cell.diffusion(strip, n_bottom, n_top)
-cell.diffusion(strip, p_bottom, p_top)
-cell.gates(strip, n_bottom, p_top)
+cell.transistors(strip)
 node = strip.node_centre
 
 # ----------------------------------------------------------------------------

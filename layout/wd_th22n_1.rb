@@ -7,10 +7,6 @@ require_relative 'template'
 cell = Wudrel::Cell.new('wd_th22n_1', 14)
 cell.frame
 
-n_bottom = cell.template('nfet_bottom')
-n_top = cell.template('nfet_top')
-p_bottom = cell.template('pfet_bottom')
-p_top = cell.template('pfet_top')
 height = cell.template('row_height')
 
 # ----------------------------------------------------------------------------
@@ -22,9 +18,7 @@ height = cell.template('row_height')
 # n1 and p1 are the series nodes of set and reset and carry no contact.
 strip = cell.columns(cell.template('activ_edge_space'), %w[Z RESET_B A B B A X],
                      [true, true, true, true, true, false, true, true])
-cell.diffusion(strip, n_bottom, n_top)
-cell.diffusion(strip, p_bottom, p_top)
-cell.gates(strip, n_bottom, p_top)
+cell.transistors(strip)
 node = strip.node_centre
 
 # ----------------------------------------------------------------------------
@@ -66,9 +60,9 @@ cell.node_strap('Z', node[4], [9], cell.track(8))
 cell.line('Z', cell.track(8), output_gate, node[4])
 cell.join_through_gate('Z', strip, 0, 4, 8)
 
-cell.storage('Z', cell.box(strip.gate_right(5), n_bottom, strip.gate_left[6], n_top))
-cell.storage('Z', cell.box(strip.gate_right(1), p_bottom, strip.gate_left[2], p_top))
-cell.storage('Z', cell.box(strip.gate_right(3), p_bottom, strip.gate_left[4], p_top))
+cell.storage_region('Z', :n, strip.gate_right(5), strip.gate_left[6])
+cell.storage_region('Z', :p, strip.gate_right(1), strip.gate_left[2])
+cell.storage_region('Z', :p, strip.gate_right(3), strip.gate_left[4])
 
 # ----------------------------------------------------------------------------
 # Output X

@@ -7,10 +7,6 @@ require_relative 'template'
 cell = Wudrel::Cell.new('wd_th33n_1', 23)
 cell.frame
 
-n_bottom = cell.template('nfet_bottom')
-n_top = cell.template('nfet_top')
-p_bottom = cell.template('pfet_bottom')
-p_top = cell.template('pfet_top')
 height = cell.template('row_height')
 
 # ----------------------------------------------------------------------------
@@ -26,9 +22,7 @@ gates = ['Z', 'RESET_B', nil, 'X', 'A', 'B', 'C', 'A', 'B', 'C', 'A', 'B', 'C']
 contacted = [true] * 14
 contacted[9] = false
 strip = cell.columns(cell.template('activ_edge_space'), gates, contacted)
-cell.diffusion(strip, n_bottom, n_top)
-cell.diffusion(strip, p_bottom, p_top, [2])
-cell.gates(strip, n_bottom, p_top)
+cell.transistors(strip, [2])
 node = strip.node_centre
 
 # ----------------------------------------------------------------------------
@@ -69,10 +63,10 @@ cell.node_strap('Z', node[8], [9], cell.track(8))
 cell.line('Z', cell.track(8), output_gate, node[8])
 cell.join_through_gate('Z', strip, 0, 4, 8)
 
-cell.storage('Z', cell.box(strip.breaks[2][1], n_bottom, strip.gate_left[3], n_top))
-cell.storage('Z', cell.box(strip.gate_right(9), n_bottom, strip.gate_left[10], n_top))
-cell.storage('Z', cell.box(strip.gate_right(1), p_bottom, strip.gate_left[3], p_top))
-cell.storage('Z', cell.box(strip.gate_right(7), p_bottom, strip.gate_left[8], p_top))
+cell.storage_region('Z', :n, strip.breaks[2][1], strip.gate_left[3])
+cell.storage_region('Z', :n, strip.gate_right(9), strip.gate_left[10])
+cell.storage_region('Z', :p, strip.gate_right(1), strip.gate_left[3])
+cell.storage_region('Z', :p, strip.gate_right(7), strip.gate_left[8])
 
 # ----------------------------------------------------------------------------
 # Output X
