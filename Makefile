@@ -21,7 +21,7 @@ VERILOG   := $(CELLS:%=build/verilog/%.v)
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout views lef extract lib verilog update-views check pytest signoff test clean
+.PHONY: all layout views lef extract lib verilog update-views check pytest hardening signoff test clean
 
 all: views
 
@@ -69,10 +69,14 @@ update-views: views
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-check: pytest signoff
+check: pytest hardening signoff
 
 pytest:
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
+
+# Latch-up and separation rules on every cell, side by side in one row
+hardening: $(GDS) rules/hardening.drc wudrel/hardening.py
+	@$(call timed,hardening,$(PYTHON) -m wudrel.hardening --gds-dir build/gds --out-dir build/hardening $(CELLS))
 
 signoff:
 	@$(call timed,signoff,$(SIGNOFF) run $(CONFIG))

@@ -158,9 +158,12 @@ The findings and their coverage are listed in the table below.
      - The deck runs in ``make check``, which CI runs and which fails on any
        violation. The tap fault is a [[fault]] entry with the command
        ``make hardening``.
-     - The hardening deck rules/hardening.drc with its generated cases just
-       inside and just outside each rule, and the tap [[fault]] entry (not
-       built yet).
+     - The hardening deck rules/hardening.drc, run by ``make hardening``
+       in ``make check``, with its generated cases a grid step inside and
+       outside each rule (tests/test_hardening.py), and the [[fault]] entry
+       th22_tap_removed, whose command ``make hardening`` must print
+       FAIL HR.TAP. HR.AB is tested on case DEFs, and its run on the routed
+       demonstrator is not built yet.
    * - DR10
      - An early ngspice run upset the TH22 output node between 100 and
        200 fC at ss with 5 fF of load, so a search up to 200 fC can report

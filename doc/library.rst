@@ -93,6 +93,9 @@ Metal1 wiring, which is more than HR.NP. Both regions also lie well inside
 HR.TAP, which would allow N+ diffusion up to 2.65 um and P+ diffusion down to
 2.81 um, measured from the tap stripe edges.
 
+The hardening rules, their reasons and the deck that holds every cell to
+them are described in the hardening datasheet (doc/hardening.rst).
+
 Every later cell keeps its N+ diffusion at or below nfet_top and its P+
 diffusion at or above pfet_bottom. The NWell lower edge, placed NW.d1 above
 the highest N+ diffusion, is therefore the same in every cell, and the NWells

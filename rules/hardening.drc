@@ -64,6 +64,7 @@ end
 activ   = shapes.call('Activ')
 gatpoly = shapes.call('GatPoly')
 cont    = shapes.call('Cont')
+metal1  = shapes.call('Metal1')
 psd     = shapes.call('pSD')
 nwell   = shapes.call('NWell')
 
@@ -123,7 +124,12 @@ end
 
 if wanted.include?('HR.TAP')
   limit = grid_units(dbu, table.hardening('HR.TAP'))
-  devices = [[n_in_pwell - gatpoly, substrate_taps], [p_in_nwell - gatpoly, well_taps]]
+  # a PFET counts only the well taps of its own NWell island
+  devices = [[n_in_pwell - gatpoly, substrate_taps]]
+  nwell.merged.each do |island|
+    well = RBA::Region.new(island)
+    devices << [(p_in_nwell - gatpoly) & well, well_taps.inside(well)]
+  end
   open = uncovered(devices, limit).merged
   open.each { |polygon| markers['HR.TAP'] << polygon.bbox }
 
@@ -170,7 +176,7 @@ if wanted.include?('HR.ROW')
     end
   end
 
-  tap_contacts = cont.inside(activ)
+  tap_contacts = cont.inside(activ).inside(metal1)
   sites = 0
   cells.each do |frame|
     [frame.bottom, frame.top].each do |edge|

@@ -10,7 +10,8 @@ Each cell is drawn by a KLayout Ruby macro on one shared template, checked
 against a hand-written CDL schematic, characterised in ngspice on its
 extracted netlist, and delivered with LEF, Liberty and Verilog views. The
 Liberty files cover two corners, typ_3p30V_25C and slow_3p00V_125C. The
-library manual is doc/library.rst, and the design review table is
+library manual is doc/library.rst, the hardening rules and their deck are
+described in doc/hardening.rst, and the design review table is
 doc/design_review.rst.
 
 ## Set-up and use
@@ -18,13 +19,15 @@ doc/design_review.rst.
 Two commands do all the set-up on a fresh machine, from the project's root:
 
     make         # build every view of the library under build/
-    make test    # build, run pytest and signoff run signoff/wudrel.toml
+    make test    # build, run pytest, the hardening deck and signoff run signoff/wudrel.toml
 
 `make` runs the layout macros, writes LEF, extracts the cells with
 `signoff extract`, characterises them into build/lib (about eight minutes
 on 8 cores, most of it for wd_th33n_1) and writes the Verilog models, whose
 delays come from the typical Liberty. `make update-views` copies the built LEF, Liberty and Verilog into
-lef/, lib/ and verilog/ for a commit.
+lef/, lib/ and verilog/ for a commit. `make hardening` holds every cell to the
+library's latch-up and separation rules (HR.NP, HR.TAP, HR.ROW) with the
+KLayout deck rules/hardening.drc, and fails on any violation.
 
 ## Tools
 
