@@ -98,11 +98,12 @@ Each rule is measured as follows.
   twice the limit is reported.
 * HR.TAP grows the taps of each well by a disc of the limit's radius and
   reports the source and drain Activ left outside. The source and drain
-  of a PFET count only the well taps of their own NWell island. The disc is a 64-gon
-  inscribed in the circle, so near the corner of a tap a point can be reported
-  up to 0.12 % of the limit early, and never late. The largest distance is
-  found by bisection on the manufacturing grid between 0 and four times the
-  limit, with the same growth.
+  of a PFET count only the well taps of their own NWell island. The disc is
+  a 64-gon inscribed in the circle, which leaves thin slivers uncovered near
+  the corners of a tap, so a piece left outside counts only if one of its
+  vertices lies farther than the limit from the nearest tap, measured
+  exactly. The largest distance is found by bisection on the manufacturing
+  grid between 0 and four times the limit, with the same test.
 * HR.ROW takes each prBoundary box of the layout and, at its lower and upper
   edges, the band of the tap stripe's height. Any part of a band outside
   Activ is a violation, as is every site of a band that holds no whole Cont

@@ -102,8 +102,9 @@ end
 # HR.TAP  source and drain to a contacted tap of its own well
 # ----------------------------------------------------------------------------
 # A point lies within d of a tap when it lies in the tap grown by a disc of
-# radius d. The disc is a 64-gon inside the circle, so a point on a corner
-# arc of the grown tap can be reported 0.12 % of d early, never late.
+# radius d. The disc is a 64-gon inside the circle, which leaves thin slivers
+# near the corners of a tap uncovered, so every piece left outside is kept
+# only if one of its vertices lies farther than d from the nearest tap.
 def grown(region, distance)
   return region.dup if distance <= 0
 
@@ -118,8 +119,30 @@ def grown(region, distance)
   result.merged
 end
 
+def segment_distance(point, edge)
+  x, y = point.x.to_f, point.y.to_f
+  x1, y1, x2, y2 = edge.p1.x.to_f, edge.p1.y.to_f, edge.p2.x.to_f, edge.p2.y.to_f
+  length = (x2 - x1)**2 + (y2 - y1)**2
+  t = length.zero? ? 0.0 : (((x - x1) * (x2 - x1) + (y - y1) * (y2 - y1)) / length).clamp(0.0, 1.0)
+  Math.hypot(x - x1 - t * (x2 - x1), y - y1 - t * (y2 - y1))
+end
+
+def tap_distance(point, taps)
+  taps.map do |tap|
+    tap.inside?(point) ? 0.0 : tap.each_edge.map { |edge| segment_distance(point, edge) }.min
+  end.min || Float::INFINITY
+end
+
 def uncovered(devices, distance)
-  devices.map { |sources, taps| sources - grown(taps, distance) }.reduce(:+)
+  result = RBA::Region.new
+  devices.each do |sources, taps|
+    polygons = taps.merged.each.to_a
+    (sources - grown(taps, distance)).merged.each do |piece|
+      far = piece.each_point_hull.any? { |point| tap_distance(point, polygons) > distance }
+      result.insert(piece) if far
+    end
+  end
+  result
 end
 
 if wanted.include?('HR.TAP')

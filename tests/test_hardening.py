@@ -22,10 +22,7 @@ SCRIPTS = ("np", "tap", "row", "ab")
 REAL_CELLS = ("wd_th22n_1", "wd_tap")
 
 # cases on which the deck is known to be wrong, run as strict expected failures
-MISSES = {
-    "tap_corner_limit": "HR.TAP grows taps by a 64-gon inside the circle, so a drain corner 2.500 um "
-                        "off a tap corner on the 3-4-5 diagonal is measured 2.505 and flagged",
-}
+MISSES = {}
 
 
 def load(name):

@@ -17,11 +17,12 @@ GAP_SITE = 2    # the stripe gap is cut at the left edge of this site
 BARE_SITE = 2   # site of the top stripe left without its contact
 
 
-def frame(table, name, out_dir, width=None, gap=False, bare=False):
-    """prBoundary with both tap stripes and a contact in every site.
+def frame(table, name, out_dir, width=None, gap=False, bare=False, unrailed=False):
+    """prBoundary with both tap stripes, their rails and a contact in every site.
 
-    gap cuts the bottom stripe's Activ between two contacts, and bare leaves
-    one site of the top stripe without its contact.
+    gap cuts the bottom stripe's Activ between two contacts, bare leaves one
+    site of the top stripe without its contact, and unrailed cuts the top
+    rail's Metal1 away from that site's contact.
     """
     sheet = Sheet(table, name)
     site = table.template("site_width")
@@ -30,7 +31,14 @@ def frame(table, name, out_dir, width=None, gap=False, bare=False):
     width = SITES * site if width is None else width
     sheet.box("prBoundary", 0, 0, width, height)
 
+    rail = table.template("rail_width") / 2
     for edge in (0, height):
+        if unrailed and edge == height:
+            sheet.box("Metal1", 0, edge - rail, BARE_SITE * site, edge + rail)
+            sheet.box("Metal1", (BARE_SITE + 1) * site, edge - rail, width, edge + rail)
+        else:
+            sheet.box("Metal1", 0, edge - rail, width, edge + rail)
+
         if gap and edge == 0:
             cut = GAP_SITE * site
             opening = table.kit("Act.b") / 2
@@ -55,6 +63,7 @@ def plan(table):
         Case("row_closed", RULE, "pass", None, partial(frame, table, "row_closed")),
         Case("row_gap", RULE, "fail", None, partial(frame, table, "row_gap", gap=True)),
         Case("row_bare_site", RULE, "fail", None, partial(frame, table, "row_bare_site", bare=True)),
+        Case("row_unrailed", RULE, "fail", None, partial(frame, table, "row_unrailed", unrailed=True)),
         Case("row_short", RULE, "fail", None, partial(frame, table, "row_short", width=SITES * site - grid)),
         Case("row_long", RULE, "fail", None, partial(frame, table, "row_long", width=SITES * site + grid)),
     ]

@@ -97,6 +97,15 @@ def other_tap(table, name, kind, out_dir):
     return {"gds": sheet.write(out_dir)}
 
 
+def split_well(table, name, out_dir):
+    """A PFET whose NWell island is cut off from the island of the well tap."""
+    sheet = Sheet(table, name)
+    half = table.template("tap_half_height")
+    stripe(sheet, "well")
+    device(sheet, "pfet", MARGIN, -half - (table.hardening(RULE) - NEAR))
+    return {"gds": sheet.write(out_dir)}
+
+
 def corner(table, name, dx, dy, out_dir):
     """A one-site tap with the far corner of a drain at (dx, dy) from its corner."""
     sheet = Sheet(table, name)
@@ -131,6 +140,7 @@ def plan(table):
         Case("tap_nfet_well_tap", RULE, "fail", None, partial(other_tap, table, "tap_nfet_well_tap", "nfet")),
         Case("tap_pfet_substrate_tap", RULE, "fail", None,
              partial(other_tap, table, "tap_pfet_substrate_tap", "pfet")),
+        Case("tap_split_well", RULE, "fail", None, partial(split_well, table, "tap_split_well")),
         Case("tap_farther_first", RULE, "pass", far,
              partial(own_tap, table, "tap_farther_first", "nfet", [far, near])),
         Case("tap_farther_second", RULE, "pass", far,
