@@ -178,4 +178,7 @@ The fault th22_tap_removed, a [[fault]] entry of signoff/wudrel.toml, patches
 the wd_th22_1 macro with tests/faults/th22_tap_removed.patch so that its
 substrate tap stripe is erased with its contacts and implant. signoff builds
 the copy with ``make layout`` and runs ``make hardening``, which must exit
-with an error and print FAIL HR.TAP.
+with an error and print FAIL HR.TAP. In the signoff run of this revision the
+faulty copy gave 7 HR.TAP violations, the NFET diffusion of wd_th22_1 up to
+5.935 um from the nearest substrate tap (that of a neighbour in the batch),
+and 13 HR.ROW violations, the open stripe and its 12 sites.
