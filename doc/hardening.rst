@@ -77,7 +77,23 @@ belongs to a placed block and is measured on its DEF, never on a single cell.
 
 The deck rules/hardening.drc is a KLayout Ruby DRC script. It reads one GDS
 with one top cell, takes every layer from the rule table and works on the
-flattened shapes. The layers it derives are given below.
+flattened shapes. It is run as ``klayout -b -r rules/hardening.drc`` with the
+variables below, each given as ``-rd NAME=VALUE``.
+
+=========  ====================  ==========================================================
+Variable   Default               Meaning
+=========  ====================  ==========================================================
+gds                              GDS to check, required
+report                           text report to write, required
+table      rules/sg13g2_hv.yaml  rule table
+only       HR.NP,HR.TAP,HR.ROW   rules to run, separated by commas, with HR.AB added to
+                                 the default when a DEF is given
+def                              placed DEF whose components carry the storage nodes
+storage    build/gds             folder of the CELL.storage.yaml files
+markers                          KLayout marker database of the violations
+=========  ====================  ==========================================================
+
+The layers it derives are given below.
 
 =================  ==================================================
 Derived layer      Definition

@@ -1,13 +1,6 @@
 # ============================================================================
 # hardening.drc  Latch-up and copy separation rules of Wudrel
 # ============================================================================
-#
-# klayout -b -r rules/hardening.drc -rd gds=IN.gds -rd report=OUT.txt
-#         [-rd table=RULES.yaml] [-rd only=HR.NP,HR.TAP] [-rd markers=OUT.lyrdb]
-#         [-rd def=BLOCK.def -rd storage=DIR]
-#
-# The report is written only when every requested rule has been measured, so
-# a run that stops early leaves none.
 
 require 'yaml'
 require File.expand_path('../layout/template', __dir__)
@@ -331,5 +324,6 @@ if database_path
   database.save(database_path)
 end
 
+# written whole and renamed, so that a run that stops early leaves no report
 File.write("#{report_path}.part", lines.join("\n") + "\n")
 File.rename("#{report_path}.part", report_path)
