@@ -220,7 +220,8 @@ def test_missing_configuration_fails(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = run_char("--netlist-dir", tmp_path, "--run-dir", tmp_path / "run", "--out-dir", tmp_path / "lib", CELL)
+    result = run_char("--netlist-dir", tmp_path, "--lef-dir", ROOT / "lef", "--run-dir", tmp_path / "run",
+                      "--out-dir", tmp_path / "lib", CELL)
     assert result.returncode == 1
     assert f"there is no extracted netlist of {CELL}" in result.stderr
 
