@@ -75,7 +75,7 @@ pytest:
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
 # Latch-up and separation rules on every cell, side by side in one row
-hardening: $(GDS) rules/hardening.drc wudrel/hardening.py
+hardening: $(GDS)
 	@$(call timed,hardening,$(PYTHON) -m wudrel.hardening --gds-dir build/gds --out-dir build/hardening $(CELLS))
 
 signoff:

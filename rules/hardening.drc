@@ -219,8 +219,9 @@ end
 def read_def(path)
   text = File.read(path)
   units = text[/\bUNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;/, 1] or raise "#{path}: no UNITS DISTANCE MICRONS"
-  section = text[/^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS\b/m, 2] or raise "#{path}: no COMPONENTS section"
-  declared = text[/^\s*COMPONENTS\s+(\d+)\s*;/, 1].to_i
+  found = text.match(/^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS\b/m) or raise "#{path}: no COMPONENTS section"
+  declared = found[1].to_i
+  section = found[2]
   components = section.split(';').map(&:strip).reject(&:empty?).map do |entry|
     match = entry.match(/\A-\s+(\S+)\s+(\S+)\b.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(N|S|FN|FS)\b/m)
     raise "#{path}: unplaced or unparsed component: #{entry.split.first(3).join(' ')}" if match.nil?
@@ -280,7 +281,8 @@ if wanted.include?('HR.AB')
     copies['b'].each do |second|
       distance = space(first, second)
       smallest = distance if smallest.nil? || distance < smallest
-      next unless grid_units(dbu, distance) < grid_units(dbu, limit)
+      # exact, so that a diagonal space a fraction of a nanometre short still fails
+      next unless distance < limit - 1e-9
 
       corners = [first, second].transpose
       markers['HR.AB'] << RBA::Box.new(*[corners[0].min, corners[1].min, corners[2].max, corners[3].max].map { |v| grid_units(dbu, v) })

@@ -14,8 +14,7 @@ import klayout.db as kdb
 
 from wudrel import rules
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "rules" / "hardening.drc"
+DECK = rules.ROOT / "rules" / "hardening.drc"
 RULES = ("HR.NP", "HR.TAP", "HR.ROW", "HR.AB")
 CELL_RULES = ("HR.NP", "HR.TAP", "HR.ROW")
 BATCH = "wudrel_hardening_batch"
@@ -161,8 +160,8 @@ def summary(found):
         limit = f"{sense} {rule.limit} um" if sense else rule.limit
         text = f"{rule.name}: {rule.violations} violations of {limit}, {rule.checked} {checked} checked"
         if figure:
-            text += f", {figure} {rule.measured if rule.measured != 'none' else 'beyond the search range'}"
-            text += " um" if rule.measured != "none" else ""
+            measured = "beyond the search range" if rule.measured == "none" else f"{rule.measured} um"
+            text += f", {figure} {measured}"
         if rule.checked == 0:
             text += ", nothing to check"
         verdict = "pass" if rule.violations == 0 and rule.checked > 0 else "FAIL"

@@ -5,6 +5,7 @@
 
 import sys
 from functools import partial
+from math import hypot
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -121,6 +122,13 @@ def plan(table):
         add(f"ab_{orientation.lower()}_outside", "fail", limit - grid, pair(table, limit - grid, orientation))
     add("ab_n_limit", "pass", limit, pair(table, limit))
     add("ab_hierarchy_outside", "fail", limit - grid, pair(table, limit - grid, names=("a/u1", "b/u1")))
+
+    # A diagonal space 4 pm short of the limit, which rounds to the limit on
+    # the database grid, must still fail.
+    dx, dy = 6.295, 7.770
+    short = hypot(dx, dy)
+    diagonal = ("b_u1", CELL, anchor.right + dx - anchor.left, anchor.top + dy - anchor.bottom, "N")
+    add("ab_diagonal_short", "fail", short, [("a_u1", CELL, 0, 0, "N"), diagonal])
 
     # a spare cell right beside copy a belongs to neither copy
     spare = ("c_u1", CELL, outline(table).right, 0, "N")
