@@ -24,6 +24,13 @@ Metal4) lie on the site centres. Every pin is drawn in Metal1 and has at least
 one Via1 landing where a vertical track crosses a signal track. The cell
 outline is a prBoundary rectangle of the cell width and the row height.
 
+Ports are labelled on Metal1.text over their Metal1.pin shapes. The storage
+node Z of every hysteresis cell is also labelled on Metal1.text, at the centre
+of its first Metal1 shape, but has no pin shape. An extraction of a faulty
+layout therefore still names Z, and the LEF writer makes no pin of it. The
+name is read from the rule table (storage_node) by the layout, the LEF writer
+and the characterisation and hold tools.
+
 A tap stripe of the full cell width lies under each rail, P+ Activ under VSS
 for the substrate and N+ Activ under VDD for the well, with one contact on
 every site centre (HR.ROW). ThickGateOx covers the whole cell with both tap
@@ -79,6 +86,7 @@ Device Activ to the cell side      activ_edge_space        0.18    um     pSD.c 
 Pin line width                     pin_width               0.22    um     V1.a with V1.c on both sides
 Lowest gate contact track          gate_contact_track_min  5       track  Cnt.e above nfet_top
 Highest gate contact track         gate_contact_track_max  7       track  Cnt.e below pfet_bottom
+Storage node label                 storage_node            Z              CDL of the hysteresis cells
 N+ to P+ diffusion space, min      HR.NP                   1.60    um     NW.c1 plus NW.d1, tightened
 Diffusion to own-well tap, max     HR.TAP                  2.50    um     LU.a and LU.b, tightened
 =================================  ======================  ======  =====  =================================

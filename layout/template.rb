@@ -60,6 +60,14 @@ module Wudrel
       number('hardening', name)
     end
 
+    def storage_node
+      name = value('template', 'storage_node')
+      unless name.is_a?(String) && name.match?(/\A[A-Za-z_]\w*\z/)
+        raise RuleError, "#{@path}: template storage_node #{name.inspect} is not a net name"
+      end
+      name
+    end
+
     def layer(name)
       pair = @data['layers'][name]
       raise RuleError, "#{@path}: no layer '#{name}'" unless pair.is_a?(Array) && pair.size == 2
@@ -403,6 +411,7 @@ module Wudrel
         text = RBA::Text.new(net, RBA::Trans.new(database_units(x), database_units(y)))
         @top.shapes(layer('Metal1.text')).insert(text)
       end
+      storage_label
       FileUtils.mkdir_p(out_dir)
       gds = File.join(out_dir, "#{@name}.gds")
       options = RBA::SaveLayoutOptions.new
@@ -410,6 +419,16 @@ module Wudrel
       @layout.write(gds, options)
       File.write(File.join(out_dir, "#{@name}.storage.yaml"), storage_yaml)
       gds
+    end
+
+    # The storage node gets a text but no pin, so that an extraction of a
+    # broken cell still names it.
+    def storage_label
+      node = @rules.storage_node
+      return unless @nets.key?(node)
+
+      centre = @nets[node].first.center
+      @top.shapes(layer('Metal1.text')).insert(RBA::Text.new(node, RBA::Trans.new(centre.x, centre.y)))
     end
 
     def storage_yaml

@@ -12,7 +12,7 @@ import pytest
 import yaml
 
 from wudrel.lef import LefError, on_grid, write_macro, write_site
-from wudrel.rules import ROOT, Rules
+from wudrel.rules import ROOT, TABLE, RuleError, Rules
 
 CASES = Path(__file__).resolve().parent / "cases" / "lef"
 CELL = "lef_case"
@@ -192,6 +192,38 @@ def test_label_not_in_pininfo_fails(build):
     extra = [["Metal1.pin", 0.61, 1.47, 1.31, 1.69]]
     with pytest.raises(LefError, match=r"cell lef_case: label Z is not in the \*.PININFO of .*lef_case.cdl"):
         build(boxes=boxes + extra, labels=labels + [["Metal1.text", "Z", 0.96, 1.58]])
+
+
+def test_storage_label_without_pin_is_no_pin(build, rules):
+    _, labels = shapes()
+    node = rules.storage_node()
+    text = build(labels=labels + [["Metal1.text", node, 0.96, 1.58]])
+    assert text.split("\n", 1)[1] == expected_body()
+    assert f"PIN {node}" not in text
+
+
+def test_other_label_without_pin_fails(build):
+    _, labels = shapes()
+    with pytest.raises(LefError, match=r"cell lef_case: label n1 at \(0.96, 1.58\) lies outside every Metal1.pin shape"):
+        build(labels=labels + [["Metal1.text", "n1", 0.96, 1.58]])
+
+
+def test_storage_label_off_metal_fails(build, rules):
+    _, labels = shapes()
+    node = rules.storage_node()
+    with pytest.raises(LefError, match=rf"cell lef_case: label {node} at \(0.96, 3.5\) lies outside Metal1"):
+        build(labels=labels + [["Metal1.text", node, 0.96, 3.5]])
+
+
+def test_table_without_storage_node_fails(tmp_path):
+    text = TABLE.read_text()
+    table = tmp_path / "no_storage.yaml"
+    table.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith("  storage_node:")))
+    rules = Rules(table)
+    boxes, labels = shapes()
+    gds = draw(tmp_path / f"{CELL}.gds", rules, boxes, labels)
+    with pytest.raises(RuleError, match="no rule 'storage_node' in section 'template'"):
+        write_macro(gds, schematic(tmp_path / f"{CELL}.cdl"), CELL, rules)
 
 
 def test_port_without_label_fails(build):

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from wudrel import liberty
 from wudrel.rules import ROOT, TABLE, RuleError, Rules
 
 TEMPLATE = ROOT / "layout" / "template.rb"
@@ -75,6 +76,39 @@ def test_value_that_is_not_a_number_fails(tmp_path):
         Rules(bad).kit("M1.b")
 
 
+def without_storage_node(tmp_path):
+    text = TABLE.read_text()
+    lines = [line for line in text.splitlines(keepends=True) if line.startswith("  storage_node:")]
+    assert len(lines) == 1
+    table = tmp_path / "no_storage.yaml"
+    table.write_text(text.replace(lines[0], ""))
+    return table
+
+
+def storage_node_of(tmp_path, value):
+    text = TABLE.read_text()
+    table = tmp_path / "storage.yaml"
+    table.write_text(re.sub(r"(?m)^(  storage_node: +\{value: )Z,", rf"\g<1>{value},", text))
+    assert table.read_text() != text
+    return table
+
+
+def test_storage_node_reads():
+    assert Rules().storage_node() == Rules().template("storage_node") == "Z"
+    assert liberty.STORAGE_NODE == Rules().storage_node()
+
+
+def test_table_without_storage_node_fails(tmp_path):
+    with pytest.raises(RuleError, match="no rule 'storage_node' in section 'template'"):
+        Rules(without_storage_node(tmp_path)).storage_node()
+
+
+@pytest.mark.parametrize("value", ["7", "'Z 1'", "'x.z'"])
+def test_storage_node_that_is_no_net_name_fails(tmp_path, value):
+    with pytest.raises(RuleError, match="template storage_node .* is not a net name"):
+        Rules(storage_node_of(tmp_path, value)).storage_node()
+
+
 # ----------------------------------------------------------------------------
 # Ruby reader of the template
 # ----------------------------------------------------------------------------
@@ -102,6 +136,35 @@ def test_ruby_missing_table_fails(tmp_path):
     run = ruby_rules(tmp_path, tmp_path / "none.yaml", "kit('M1.a')")
     assert run.returncode != 0
     assert "cannot read" in run.stderr
+
+
+def test_ruby_reads_storage_node(tmp_path):
+    run = ruby_rules(tmp_path, TABLE, "storage_node")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == Rules().storage_node()
+
+
+def test_ruby_table_without_storage_node_fails(tmp_path):
+    run = ruby_rules(tmp_path, without_storage_node(tmp_path), "storage_node")
+    assert run.returncode == 3
+    assert "no rule 'storage_node' in section 'template'" in run.stderr
+
+
+def test_ruby_storage_node_that_is_no_net_name_fails(tmp_path):
+    run = ruby_rules(tmp_path, storage_node_of(tmp_path, "7"), "storage_node")
+    assert run.returncode == 3
+    assert "template storage_node 7 is not a net name" in run.stderr
+
+
+def test_cell_without_storage_node_in_table_fails(tmp_path):
+    run = run_ruby(tmp_path, [
+        f"cell = Wudrel::Cell.new('probe', 1, Wudrel::Rules.new('{without_storage_node(tmp_path)}'))",
+        "cell.frame",
+        f"cell.finish('{tmp_path}')",
+    ])
+    assert run.returncode == 3
+    assert "no rule 'storage_node' in section 'template'" in run.stderr
+    assert not (tmp_path / "probe.gds").exists()
 
 
 # ----------------------------------------------------------------------------

@@ -253,7 +253,11 @@ def outline(drawing, units, rules):
 # ----------------------------------------------------------------------------
 
 def pin_shapes(drawing):
-    """{label: Region} of the Metal1.pin shapes under each Metal1.text label."""
+    """{label: Region} of the Metal1.pin shapes under each Metal1.text label.
+
+    The storage-node label lies on Metal1 with no pin under it and is no pin.
+    """
+    storage = drawing.rules.storage_node()
     metal = drawing.region(PIN_METAL).merged()
     pins = drawing.region(f"{PIN_METAL}.pin").merged()
 
@@ -272,6 +276,8 @@ def pin_shapes(drawing):
         if not any(piece.inside(point) for piece in metal_pieces):
             drawing.fail(f"label {name} at {at} lies outside {PIN_METAL}")
         hits = [number for number, piece in enumerate(pieces) if piece.inside(point)]
+        if not hits and name == storage:
+            continue
         if not hits:
             drawing.fail(f"label {name} at {at} lies outside every {PIN_METAL}.pin shape")
         for number in hits:

@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from itertools import product
 
 from wudrel import thmn
+from wudrel.rules import Rules
 
 # Units of the written files. Energies are in capacitive_load_unit x
 # voltage_unit squared, which is pJ.
@@ -26,9 +27,9 @@ FARADS = 1e-12
 JOULES = 1e-12
 WATTS = 1e-12
 
-# The storage node of every hysteresis cell, as the CDL and the extracted
-# netlist name it. The statetable names its node after it.
-STORAGE_NODE = "Z"
+# The storage node of every hysteresis cell, as the CDL, the layout label and
+# the extracted netlist name it. The statetable names its node after it.
+STORAGE_NODE = Rules().storage_node()
 
 THRESHOLDS = (
     ("input_threshold_pct_rise", 50),

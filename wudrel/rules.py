@@ -2,6 +2,7 @@
 # rules.py  Reader of the rule table
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import yaml
@@ -9,6 +10,7 @@ import yaml
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rules" / "sg13g2_hv.yaml"
 GROUPS = ("layers", "kit", "template", "hardening")
+NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class RuleError(Exception):
@@ -69,6 +71,12 @@ class Rules:
 
     def hardening(self, name):
         return self.value("hardening", name)
+
+    def storage_node(self):
+        name = self.template("storage_node")
+        if not isinstance(name, str) or not NET.fullmatch(name):
+            raise RuleError(f"{self.path}: template storage_node {name!r} is not a net name")
+        return name
 
     def layer(self, name):
         pair = self.data["layers"].get(name)
