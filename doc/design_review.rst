@@ -95,7 +95,10 @@ The findings and their coverage are listed in the table below.
        point, and the change must follow the pulse sense. The frequency of
        that analysis and the bound are given in RR4. The ratio of critical
        charge to C x V_switch is reported without a bound.
-     - The pytest comparison of the critical-charge bench (not built yet).
+     - tests/test_qcrit.py: test_short_pulse_moves_the_node_by_q_over_c,
+       with test_short_pulse_with_doubled_capacitance_fails and
+       test_short_pulse_with_swapped_sense_fails. The ratio is in the bench's
+       CSV (doc/library.rst, section 5).
    * - DR5
      - Generators that write into lef/, lib/ and verilog/ overwrite the
        committed views on a fresh clone. The rebuilt check then compares a
@@ -172,8 +175,9 @@ The findings and their coverage are listed in the table below.
      - The search range is 0 to 400 fC. The bench first confirms that the
        upper end upsets the node and the lower end does not, and fails
        otherwise.
-     - The critical-charge benches, qcrit_th22n and the others (not built
-       yet).
+     - The benches qcrit_th22, qcrit_th22n and qcrit_th33n, and
+       tests/test_qcrit.py: test_node_that_never_upsets_fails and
+       test_node_that_upsets_at_zero_fails.
    * - DR11
      - With the outputs taken from R3, an upset that sets a wrong rail in R3
        of copy a while it waits for DATA is held by its TH33N. The next token
@@ -417,15 +421,17 @@ below.
        bench that looks Z up by name would crash instead of failing on a
        floating node.
      - medium
-     - The finding holds for this library. Its macros label only the ports
-       today (wd_th22n_1 names z, n1, n2, n3, p1 and p2 in a clean
+     - The finding held for this library, whose macros labelled only the
+       ports (wd_th22n_1 names z, n1, n2, n3, p1 and p2 in a clean
        extraction because signoff takes them from the schematic once LVS
-       matches). Each hysteresis macro will label its storage node on the
-       metal of Z, where a removed transistor leaves the label in place, and
-       the benches will find the node by that label and fail with a clear
-       message where it is missing.
-     - The TH23 [[fault]] entry, and a hold-bench test with the label of Z
-       removed, which must fail with that message (not built yet).
+       matches). Each hysteresis macro now labels its storage node on the
+       metal of Z, where a removed transistor leaves the label in place. The
+       name comes from the rule table's storage_node. The critical-charge
+       bench finds the node by that name and fails with a message that names
+       the missing label.
+     - tests/test_labels.py (one Z label on the metal of Z in each
+       hysteresis cell) and test_missing_storage_label_fails in
+       tests/test_qcrit.py. The TH23 [[fault]] entry is not built yet.
    * - RR4
      - On an early probe TH22 at ss, held at A = 1, B = 0 with Z high, the
        AC capacitance of Z was 17.3 fF at 1 GHz, 12.2 fF at 10 GHz and
@@ -437,8 +443,11 @@ below.
      - C is taken at 1 GHz, Q is at most 0.1 x C x VDD, and the bound is
        35 %, which still catches a factor of 2 and a wrong sense. A separate
        session confirms the bisection at 0.9 and 1.1 times fc.
-     - The critical-charge bench's pytest comparison at 35 %, with a swapped
-       sense and a doubled C that must fail (not built yet).
+     - tests/test_qcrit.py: the comparison at 35 % with a swapped sense and
+       a doubled C that must fail, test_confirmation_in_a_separate_session
+       and test_short_pulse_carries_its_charge. At this library's other hold
+       points the node moves less than Q / C, and the output held low misses
+       the bound (doc/library.rst, section 5.3, two listed misses).
    * - RR5
      - One 6 ns transient of a TH22 at ss takes 1.2 to 1.5 s, so 78
        bisections of 15 runs at two corners take about 47 CPU minutes, and
@@ -451,5 +460,8 @@ below.
        estimate, the column with 10 fF on X is run at ss only, and cells and
        corners run in parallel. The estimate is 185 CPU minutes and 57 wall
        minutes on 8 cores, open until measured, and every CI step is timed.
-     - The step times printed by .ci/run, in place. The 2-core CI timing is
-       not done and stands in signoff/pending as plan:ci:two_cores.
+     - The step times printed by .ci/run, in place. The critical-charge
+       benches of the three central cells took 232 CPU seconds in all, and
+       99 s wall for the longest (doc/library.rst, section 5.2). The 2-core
+       CI timing is not done and stands in signoff/pending as
+       plan:ci:two_cores.

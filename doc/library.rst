@@ -665,3 +665,143 @@ both tap stripes with a contact on every site centre, the wells and the
 implants. Its LEF class is CORE WELLTAP. Every row cell carries the same tap
 stripes, so wd_tap is placed where a row needs more taps than its cells give
 or where a block flow asks for a tap cell.
+
+
+5. Critical charge
+==================
+
+5.1 Method
+----------
+
+Every hysteresis cell has a signoff bench, qcrit_CELL (qcrit_th22n for
+wd_th22n_1, and so on), which runs ``python3 -m wudrel.qcrit CELL`` at both
+corners on the extracted netlist that signoff hands it in $SIGNOFF_NETLIST,
+with the models of $SIGNOFF_HEADER. The bench (wudrel/qcrit.py) runs one
+ngspice session, single-threaded, from a control script that it generates in
+the bench's run folder. It prints fc, the least critical charge over the
+struck nodes and hold states, which the specification holds to at least
+15 fC, and writes every strike to qcrit.csv beside its log.
+
+The hold states come from the THmn definition (wudrel/thmn.py). A hold vector
+is an input vector under which the next output is the present one, and each
+is taken with the output held high and with it held low. TH22 and TH22N have
+four hold states and TH33N has twelve. RESET_B is high in every hold state.
+The cell starts at the setting vector nearest to the hold vector with RESET_B
+high, so the operating point at time 0 is unique, and the pins that differ
+move to the hold vector at 50 ps with 50 ps ramps.
+
+Two nodes are struck in every hold state: the storage node Z and the output
+X. Z is found by its name in the extracted netlist. The name is the rule
+table's storage_node, which the CDL, the layout label and the Liberty
+statetable also use, and the bench stops with an error that names the
+missing label where the netlist has no such net. X carries only its own
+wiring, which is its weakest case. At the slow corner X is struck once more
+with 10 fF on it, for the datasheet, and that column does not enter fc.
+
+The pulse is ngspice's EXP current source, fed through a 0 V source that
+measures it. Its parameters are listed below.
+
+=====================  ===========================================
+Item                   Value
+=====================  ===========================================
+Delay                  600 ps for both edges
+Rise time constant     5 ps
+Fall time constant     50 ps
+Charge                 I x (50 ps - 5 ps)
+Sense                  removes charge from a high node, adds it to a low one
+Upset                  X on the other side of VDD / 2 from its held level
+                       3 ns after the pulse (at 3.6 ns)
+Longest time step      10 ps
+=====================  ===========================================
+
+The sense is taken from the node's level at the pulse delay in the run with
+0 fC. Each strike first runs 0 fC, which must leave the cell held, and
+400 fC, which must upset it. Either disagreement stops the bench with a
+message that names the node and the state. A first estimate is then tried,
+which is the charge that the same node withstood in the previous state
+(40 fC for the first). The estimate is multiplied or divided by 1.3 until
+the cell changes its answer, and the bracket is bisected until it is at
+most 1 fC wide. fc is the lower end of the bracket, the largest charge seen
+to leave the cell held. The CSV also gives the upper end, the least charge
+seen to upset it.
+
+The charge is integrated from the source current in every run with a pulse,
+and a run whose charge differs from the requested one by more than 1 % stops
+the bench. A pulse of several hundred fC drives its node several volts past
+a rail, where ngspice now and then gives up on a time step. Such a run is
+repeated with a longest step of 6 ps, 13 ps and then 4 ps, which place the
+time points elsewhere. Only a run that reaches its end counts, and the bench
+prints how many were repeated.
+
+The session ends with an AC analysis of each node at each hold point, at
+1 GHz, with the output held at its level at DC through a 1 H inductor (6 GOhm
+at 1 GHz). It gives the node's capacitance C, and the CSV gives the ratio of
+fc to C x VDD / 2 without a bound.
+
+5.2 Results
+-----------
+
+The figures below are from the signoff run of this revision. fc is the least
+over both nodes and every hold state, with nothing added on X.
+
+===========  ===============  =====  ====  ===================================  =============  ========================
+Cell         Corner           fc     Node  Weakest hold state                   fc, 10 fF on   Strikes, transients,
+                              (fC)                                              X (fC)         CPU = wall (s)
+===========  ===============  =====  ====  ===================================  =============  ========================
+wd_th22_1    typ_3p30V_25C    41.5   Z     A=1 B=0, X held 0                                   8, 68, 12
+wd_th22_1    slow_3p00V_125C  32.4   Z     A=1 B=0, X held 0                    66.6           12, 100, 16
+wd_th22n_1   typ_3p30V_25C    44.1   Z     A=0 B=1, X held 0                                   8, 68, 14
+wd_th22n_1   slow_3p00V_125C  36.1   Z     A=0 B=1, X held 0                    70.8           12, 104, 22
+wd_th33n_1   typ_3p30V_25C    50.4   Z     A=0 B=1 C=0, X held 1                               24, 215, 69
+wd_th33n_1   slow_3p00V_125C  40.8   Z     A=0 B=1 C=0, X held 1                69.3           36, 319, 99
+===========  ===============  =====  ====  ===================================  =============  ========================
+
+Every cell meets 15 fC at both corners, by at least a factor of 2.1 at the
+slow corner. Z is the weakest node of every cell. X alone withstands 44.5,
+52.0 and 45.1 fC at the slow corner (wd_th22_1, wd_th22n_1, wd_th33n_1), and
+10 fF on X raises its least figure by 19 to 24 fC. Over every strike the AC
+capacitance of Z is 8.5 to 20.8 fF and that of X 6.4 to 7.9 fF. The critical
+charge is 1.6 to 3.5 times C x VDD / 2 on Z and 4.0 to 7.7 times on X,
+because the hold network and the output inverter restore the node during the
+loop delay. wd_th33n_1 repeated two
+transients at the typical corner and one at the slow corner. The benches of
+all three cells run side by side in signoff, and wd_th33n_1 at the slow
+corner sets the wall time, under 2 minutes.
+
+5.3 Second simulation
+---------------------
+
+The bench is compared with a second simulation of wd_th22_1 at the slow
+corner, held at A = 1, B = 0 with Z high (tests/test_qcrit.py). The node's
+capacitance C comes from one session, an AC analysis at 1 GHz at the hold
+point. Another session applies a pulse of 1 ps and 5 ps time constants that
+carries 0.1 x C x VDD, with a longest step of 0.05 ps, and takes the peak
+change of the node within 100 ps. The change must follow the pulse sense and
+lie within 35 % of Q / C. The same test fails with C doubled and with the
+sense swapped. A third session confirms the bisection at that point: 0.9 x fc
+leaves the cell held and 1.1 x fc upsets it.
+
+The comparison at every hold point of wd_th22_1 is listed below, from
+``python3 -m wudrel.qcrit wd_th22_1 --corner slow_3p00V_125C --short`` on
+this revision. The ratio is the peak change over Q / C.
+
+==========  =======  ====  ======  ======  ===========  =====
+Inputs      X held   Node  C (fF)  Q (fC)  Change (V)   Ratio
+==========  =======  ====  ======  ======  ===========  =====
+A=0 B=1     1        Z     8.51    2.55    +0.255       0.85
+A=0 B=1     1        X     7.46    2.24    -0.249       0.83
+A=0 B=1     0        Z     13.13   3.94    -0.323       1.08
+A=0 B=1     0        X     6.81    2.04    +0.187       0.62
+A=1 B=0     1        Z     11.22   3.37    +0.264       0.88
+A=1 B=0     1        X     7.44    2.23    -0.242       0.81
+A=1 B=0     0        Z     9.34    2.80    -0.300       1.00
+A=1 B=0     0        X     6.85    2.05    +0.193       0.64
+==========  =======  ====  ======  ======  ===========  =====
+
+The node moves less than Q / C wherever it is held through a conducting
+path. The restoring current already removes part of the charge within the
+5 ps tail, and more so the lower the path's resistance. The output held low,
+pulled down by the on NFET of the output inverter, moves 36 to 38 % short of
+Q / C, outside the bound. Those two points stand in tests/test_qcrit.py as
+listed misses. At the point of the comparison, where Z is held high through
+two PFETs in series, the ratio is 1.00.

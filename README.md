@@ -22,12 +22,15 @@ Two commands do all the set-up on a fresh machine, from the project's root:
     make test    # build, run pytest, the hardening deck and signoff run signoff/wudrel.toml
 
 `make` runs the layout macros, writes LEF, extracts the cells with
-`signoff extract`, characterises them into build/lib (about eight minutes
-on 8 cores, most of it for wd_th33n_1) and writes the Verilog models, whose
-delays come from the typical Liberty. `make update-views` copies the built LEF, Liberty and Verilog into
+`signoff extract`, characterises them into build/lib (8 to 20 minutes on
+8 cores, depending on the machine, most of it for wd_th33n_1) and writes the
+Verilog models, whose delays come from the typical Liberty. `make update-views` copies the built LEF, Liberty and Verilog into
 lef/, lib/ and verilog/ for a commit. `make hardening` holds every cell to the
 library's latch-up and separation rules (HR.NP, HR.TAP, HR.ROW) with the
-KLayout deck rules/hardening.drc, and fails on any violation.
+KLayout deck rules/hardening.drc, and fails on any violation. Among its
+benches, signoff runs the critical-charge bench of each hysteresis cell
+(`python3 -m wudrel.qcrit CELL`, doc/library.rst, section 5), which strikes
+the storage node and the output in every hold state at both corners.
 
 ## Tools
 
