@@ -95,6 +95,12 @@ def test_weakest_of_equals_is_the_first():
     assert qcrit.weakest([first, second]) is first
 
 
+def test_least_of_the_loaded_column_in_both_orders():
+    low, high = row(60.0, "X", load=10.0), row(70.0, "X", state="A=0 B=1", load=10.0)
+    assert qcrit.least([low, high]) is low
+    assert qcrit.least([high, low]) is low
+
+
 def test_weakest_of_nothing_fails():
     with pytest.raises(qcrit.QcritError, match="no strike without added load"):
         qcrit.weakest([row(10.0, "X", load=10.0)])

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import dataclasses
 import math
 import os
 import re
@@ -15,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wudrel import char, liberty, thmn
+from wudrel.char import number
 from wudrel.rules import ROOT, shown
 
 RUN_DIR = ROOT / "build" / "qcrit"
@@ -78,14 +80,10 @@ class Strike:
     load: float         # farads added on the output
 
 
-def storage_node():
-    return liberty.STORAGE_NODE
-
-
 def nodes(cell):
     """The hysteresis nodes that are struck: the storage node and the output."""
     cell = thmn.lookup(cell)
-    return (storage_node(), cell.output)
+    return (liberty.STORAGE_NODE, cell.output)
 
 
 def hold_states(cell):
@@ -145,7 +143,7 @@ def ports(cell, path):
     end = re.search(r"(?im)^\.ends\b", body)
     body = body[:end.start()] if end else body
     devices = re.findall(r"(?im)^[xm]\S*\s+(.*)$", body)
-    node = storage_node()
+    node = liberty.STORAGE_NODE
     if not any(node.lower() in (word.lower() for word in line.split()) for line in devices):
         raise QcritError(f"{shown(path)}: no net {node} in {cell.name}, so its storage node cannot be struck; "
                          f"the label {node} is missing from the layout or the net is not connected to a device")
@@ -161,10 +159,6 @@ def node_path(cell, node):
 # ----------------------------------------------------------------------------
 # Control script
 # ----------------------------------------------------------------------------
-def number(value):
-    return f"{value:.6g}"
-
-
 class Script:
     """One ngspice session of one cell at one corner."""
 
@@ -528,16 +522,21 @@ def judge(cell, found, outcomes):
     return rows
 
 
-def weakest(rows):
-    """The row of least critical charge over nodes and states with no added load; the first of equals."""
-    plain = [row for row in rows if row.load == 0]
-    if not plain:
-        raise QcritError("no strike without added load, so there is no critical charge")
-    best = plain[0]
-    for row in plain[1:]:
+def least(rows):
+    """The row of least critical charge; the first of equals."""
+    best = rows[0]
+    for row in rows[1:]:
         if row.fc < best.fc:
             best = row
     return best
+
+
+def weakest(rows):
+    """The row of least critical charge over nodes and states with no added load."""
+    plain = [row for row in rows if row.load == 0]
+    if not plain:
+        raise QcritError("no strike without added load, so there is no critical charge")
+    return least(plain)
 
 
 def ratio(row, vdd):
@@ -681,7 +680,7 @@ def measure(cell, place, chosen=None):
     for row, strike in zip(rows, found):
         index = points.index((strike.state, strike.load))
         farads = capacitances[index, strike.node]
-        filled.append(Row(**{**row.__dict__, "capacitance": farads / FF}))
+        filled.append(dataclasses.replace(row, capacitance=farads / FF))
     transients = transient_count(text)
     return filled, {"cpu": cpu, "wall": wall, "transients": transients, "retries": log.retries}
 
@@ -826,7 +825,7 @@ def report(cell, place, rows, figures):
              f"qcrit: weakest node {least.node} with inputs {least.state} and the output held at {least.held}",
              f"qcrit: every strike in {shown(path)}"]
     if loaded:
-        lines.append(f"qcrit: least with {loaded[0].load:g} fF on {cell.output} is {weakest_loaded(loaded).fc:.1f} fC")
+        lines.append(f"qcrit: least with {loaded[0].load:g} fF on {cell.output} is {least(loaded).fc:.1f} fC")
     lines.append(f"fc = {least.fc:.2f}")
     return lines
 
@@ -846,14 +845,6 @@ def short_report(cell, place):
                          f"change {response.change:+.4f} V, Q/C {expected:.4f} V, "
                          f"ratio {abs(response.change) / expected:.3f}, {verdict}")
     return lines
-
-
-def weakest_loaded(rows):
-    best = rows[0]
-    for row in rows[1:]:
-        if row.fc < best.fc:
-            best = row
-    return best
 
 
 def main(argv=None):
