@@ -163,7 +163,7 @@ def parse(name):
 
 
 def test_log_parses():
-    log = parse("good.log")
+    log = parse("good.out")
     assert log.outcomes[0] == Outcome(0, 1, 0, 38.8462, 39.4231, 0.00580425)
     assert log.outcomes[1].lo == 44.5
     assert log.outputs == {0: 3.3}
@@ -172,20 +172,20 @@ def test_log_parses():
 
 
 def test_repeated_transient_is_counted():
-    assert parse("aborted_repeated.log").retries == 1
+    assert parse("aborted_repeated.out").retries == 1
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled_strike.log",      "unparsed result line"),
-    ("garbled_number.log",      "'4x.25', not a number"),
-    ("failed_measure.log",      "a measurement failed"),
-    ("missing_strike.log",      "no result of strike 1"),
-    ("repeated_strike.log",     "strike 0 was reported twice"),
-    ("flag_out_of_range.log",   "e0 is 2, not 0 or 1"),
-    ("missing_capacitance.log", "no capacitance of X at hold point 0"),
-    ("aborted_unrepeated.log",  "aborted 1 transient"),
-    ("unrecovered.log",         "gave up on a transient twice"),
-    ("error_line.log",          "no such vector"),
+    ("garbled_strike.out",      "unparsed result line"),
+    ("garbled_number.out",      "'4x.25', not a number"),
+    ("failed_measure.out",      "a measurement failed"),
+    ("missing_strike.out",      "no result of strike 1"),
+    ("repeated_strike.out",     "strike 0 was reported twice"),
+    ("flag_out_of_range.out",   "e0 is 2, not 0 or 1"),
+    ("missing_capacitance.out", "no capacitance of X at hold point 0"),
+    ("aborted_unrepeated.out",  "aborted 1 transient"),
+    ("unrecovered.out",         "gave up on a transient twice"),
+    ("error_line.out",          "no such vector"),
 ])
 def test_bad_log_fails(name, message):
     with pytest.raises(qcrit.QcritError, match=message):
@@ -193,7 +193,7 @@ def test_bad_log_fails(name, message):
 
 
 def test_transient_count_skips_single_points():
-    assert qcrit.transient_count((CASES / "good.log").read_text()) == 3
+    assert qcrit.transient_count((CASES / "good.out").read_text()) == 3
 
 
 # ----------------------------------------------------------------------------
