@@ -101,6 +101,17 @@ def test_least_of_the_loaded_column_in_both_orders():
     assert qcrit.least([high, low]) is low
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_gives_both_columns(order, tmp_path):
+    rows = [row(30.0, "Z"), row(20.0, "X", state="A=0 B=1"), row(70.0, "X", load=10.0), row(60.0, "X", load=10.0)]
+    place = qcrit.Place("slow_3p00V_125C", "ss", 3.0, tmp_path / "header.spice", tmp_path / "cell.spice", tmp_path, {})
+    lines = qcrit.report("wd_th22_1", place, rows[::order], {"transients": 40, "retries": 1, "cpu": 5.0, "wall": 6.0})
+    assert lines[-1] == "fc = 20.00"
+    assert "qcrit: weakest node X with inputs A=0 B=1 and the output held at 1" in lines
+    assert "qcrit: least with 10 fF on X is 60.0 fC" in lines
+    assert (tmp_path / "qcrit.csv").read_text().count("\n") == 5
+
+
 def test_weakest_of_nothing_fails():
     with pytest.raises(qcrit.QcritError, match="no strike without added load"):
         qcrit.weakest([row(10.0, "X", load=10.0)])
@@ -211,6 +222,18 @@ def test_missing_netlist_fails(tmp_path):
     assert result.returncode == 1
     assert "there is no netlist of wd_th22_1" in result.stderr
     assert "fc =" not in result.stdout
+
+
+def test_command_line_prints_fc_and_writes_the_csv(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "wudrel.qcrit", "wd_th22_1", "--corner", TYPICAL,
+                             "--netlist", str(CASES / "wd_th22_1.spice"), "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    last = result.stdout.splitlines()[-1]
+    assert last.startswith("fc = ")
+    rows = (tmp_path / "qcrit.csv").read_text().splitlines()
+    assert len(rows) == 1 + 8
+    assert min(float(line.split(",")[7]) for line in rows[1:]) == float(last.split()[-1])
 
 
 def test_netlist_of_another_cell_fails():

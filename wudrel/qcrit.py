@@ -818,15 +818,15 @@ def report(cell, place, rows, figures):
     cell = thmn.lookup(cell)
     path = place.folder / "qcrit.csv"
     write_csv(path, cell.name, place.corner, rows, place.vdd)
-    least = weakest(rows)
+    worst = weakest(rows)
     loaded = [row for row in rows if row.load > 0]
     lines = [f"qcrit: {cell.name} at {place.corner}: {len(rows)} strikes, {figures['transients']} transients, "
              f"{figures['retries']} repeated, {figures['cpu']:.0f} s CPU, {figures['wall']:.0f} s wall",
-             f"qcrit: weakest node {least.node} with inputs {least.state} and the output held at {least.held}",
+             f"qcrit: weakest node {worst.node} with inputs {worst.state} and the output held at {worst.held}",
              f"qcrit: every strike in {shown(path)}"]
     if loaded:
         lines.append(f"qcrit: least with {loaded[0].load:g} fF on {cell.output} is {least(loaded).fc:.1f} fC")
-    lines.append(f"fc = {least.fc:.2f}")
+    lines.append(f"fc = {worst.fc:.2f}")
     return lines
 
 
