@@ -741,19 +741,20 @@ fc to C x VDD / 2 without a bound.
 5.2 Results
 -----------
 
-The figures below are from the signoff run of this revision. fc is the least
-over both nodes and every hold state, with nothing added on X.
+The figures below are from the signoff run of this revision in CI on 8 cores,
+where the benches share the machine with signoff's other checks. fc is the
+least over both nodes and every hold state, with nothing added on X.
 
 ===========  ===============  =====  ====  ===================================  =============  ========================
 Cell         Corner           fc     Node  Weakest hold state                   fc, 10 fF on   Strikes, transients,
-                              (fC)                                              X (fC)         CPU = wall (s)
+                              (fC)                                              X (fC)         wall (s)
 ===========  ===============  =====  ====  ===================================  =============  ========================
-wd_th22_1    typ_3p30V_25C    41.5   Z     A=1 B=0, X held 0                                   8, 68, 12
-wd_th22_1    slow_3p00V_125C  32.4   Z     A=1 B=0, X held 0                    66.6           12, 100, 16
+wd_th22_1    typ_3p30V_25C    41.5   Z     A=1 B=0, X held 0                                   8, 68, 14
+wd_th22_1    slow_3p00V_125C  32.4   Z     A=1 B=0, X held 0                    66.6           12, 100, 20
 wd_th22n_1   typ_3p30V_25C    44.1   Z     A=0 B=1, X held 0                                   8, 68, 14
-wd_th22n_1   slow_3p00V_125C  36.1   Z     A=0 B=1, X held 0                    70.8           12, 104, 22
-wd_th33n_1   typ_3p30V_25C    50.4   Z     A=0 B=1 C=0, X held 1                               24, 215, 69
-wd_th33n_1   slow_3p00V_125C  40.8   Z     A=0 B=1 C=0, X held 1                69.3           36, 319, 99
+wd_th22n_1   slow_3p00V_125C  36.1   Z     A=0 B=1, X held 0                    70.8           12, 104, 25
+wd_th33n_1   typ_3p30V_25C    50.4   Z     A=0 B=1 C=0, X held 1                               24, 215, 73
+wd_th33n_1   slow_3p00V_125C  40.8   Z     A=0 B=1 C=0, X held 1                69.3           36, 319, 129
 ===========  ===============  =====  ====  ===================================  =============  ========================
 
 Every cell meets 15 fC at both corners, by at least a factor of 2.1 at the
@@ -763,10 +764,10 @@ slow corner. Z is the weakest node of every cell. X alone withstands 44.5,
 capacitance of Z is 8.5 to 20.8 fF and that of X 6.4 to 7.9 fF. The critical
 charge is 1.6 to 3.5 times C x VDD / 2 on Z and 4.0 to 7.7 times on X,
 because the hold network and the output inverter restore the node during the
-loop delay. wd_th33n_1 repeated two
-transients at the typical corner and one at the slow corner. The benches of
-all three cells run side by side in signoff, and wd_th33n_1 at the slow
-corner sets the wall time, under 2 minutes.
+loop delay. wd_th33n_1 repeated two transients at the typical corner and
+one at the slow corner. The benches of all three cells run side by side in
+signoff, and wd_th33n_1 at the slow corner sets the wall time, 129 s. CPU
+time equals wall time within 1 s in every session.
 
 5.3 Second simulation
 ---------------------
