@@ -461,7 +461,8 @@ below.
        corners run in parallel. The estimate is 185 CPU minutes and 57 wall
        minutes on 8 cores, open until measured, and every CI step is timed.
      - The step times printed by .ci/run, in place. The critical-charge
-       benches of the three central cells took 274 CPU seconds in all in CI,
-       and 129 s wall for the longest (doc/library.rst, section 5.2). The 2-core
+       benches of the three central cells took 274 CPU seconds in all in the
+       CI run of 2026-12-20 at commit dd4f63a, and 129 s wall for the
+       longest (doc/library.rst, section 5.2). The 2-core
        CI timing is not done and stands in signoff/pending as
        plan:ci:two_cores.

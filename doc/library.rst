@@ -741,9 +741,11 @@ fc to C x VDD / 2 without a bound.
 5.2 Results
 -----------
 
-The figures below are from the signoff run of this revision in CI on 8 cores,
-where the benches share the machine with signoff's other checks. fc is the
-least over both nodes and every hold state, with nothing added on X.
+The figures below are from the signoff run in CI of 2026-12-20 at commit
+dd4f63a, on 8 cores, where the benches share the machine with signoff's other
+checks. fc repeats exactly from run to run, and the times vary by a few
+seconds. fc is the least over both nodes and every hold state, with nothing
+added on X.
 
 ===========  ===============  =====  ====  ===================================  =============  ========================
 Cell         Corner           fc     Node  Weakest hold state                   fc, 10 fF on   Strikes, transients,
