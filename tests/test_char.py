@@ -239,6 +239,20 @@ def test_netlist_without_storage_node_fails(tmp_path):
         char.netlist(CELL, tmp_path)
 
 
+def test_storage_node_as_first_device_node_is_found(tmp_path):
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(f".subckt {CELL} A B RESET_B X VDD VSS\nX0 z A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    assert char.ports(CELL, path) == ("A", "B", "RESET_B", "X", "VDD", "VSS")
+
+
+def test_storage_node_on_a_capacitor_only_fails(tmp_path):
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(f".subckt {CELL} A B RESET_B X VDD VSS\nX0 X A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                    "Cw0 z VSS 1e-16\n.ends\nX9 z A VSS VSS sg13_hv_nmos w=1u l=0.45u\n")
+    with pytest.raises(char.CharError, match="no storage node Z"):
+        char.ports(CELL, path)
+
+
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(char.CharError, match="cannot read the LEF of wd_tap"):
         char.area("wd_tap", tmp_path)

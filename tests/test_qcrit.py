@@ -211,7 +211,7 @@ def test_transient_count_skips_single_points():
 # Netlist
 # ----------------------------------------------------------------------------
 def test_missing_storage_label_fails():
-    with pytest.raises(qcrit.QcritError, match="no net Z in wd_th22_1.*label Z is missing"):
+    with pytest.raises(qcrit.QcritError, match="no storage node Z in wd_th22_1; the layout has lost its label Z"):
         qcrit.ports("wd_th22_1", CASES / "no_storage_label.spice")
 
 

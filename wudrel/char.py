@@ -183,17 +183,38 @@ def netlist(cell, folder=EXTRACTED):
     if not path.is_file():
         raise CharError(f"{shown(path)}: there is no extracted netlist of {cell.name} "
                         "(`make extract` writes it)")
+    return path, ports(cell, path)
+
+
+def ports(cell, path):
+    """The cell's ports in the order of its .subckt line. A hysteresis cell's
+    devices must also reach its storage node."""
+    cell = thmn.lookup(cell)
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{shown(path)}: there is no netlist of {cell.name}")
     text = path.read_text(errors="replace")
     match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text)
     if not match:
         raise CharError(f"{shown(path)}: no .subckt {cell.name}")
-    ports = tuple(match[1].split())
+    found = tuple(match[1].split())
     wanted = set(cell.pins) | {cell.output, *SUPPLIES}
-    if set(ports) != wanted or len(ports) != len(wanted):
-        raise CharError(f"{shown(path)}: ports {' '.join(ports)} are not {' '.join(sorted(wanted))}")
-    if cell.hysteresis and not re.search(rf"(?im)^\S+\s.*\s{liberty.STORAGE_NODE}\s", text):
-        raise CharError(f"{shown(path)}: no storage node {liberty.STORAGE_NODE} in {cell.name}")
-    return path, ports
+    if set(found) != wanted or len(found) != len(wanted):
+        raise CharError(f"{shown(path)}: ports {' '.join(found)} are not {' '.join(sorted(wanted))}")
+    body = text[match.end():]
+    end = re.search(r"(?im)^\.ends\b", body)
+    body = body[:end.start()] if end else body
+    node = liberty.STORAGE_NODE
+    devices = re.findall(r"(?im)^[xm]\S*\s+(.*)$", body)
+    if cell.hysteresis and not any(node.lower() in line.lower().split() for line in devices):
+        raise CharError(f"{shown(path)}: no storage node {node} in {cell.name}; the layout has lost "
+                        f"its label {node}, or the net reaches no device")
+    return found
+
+
+def spiceinit(kit):
+    """Lines of the ngspice start-up file: one thread and the kit's compiled models."""
+    return ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi '{path}'" for path in kit.osdi]
 
 
 def area(name, folder=LEF_DIR):
@@ -678,9 +699,7 @@ class Session:
         log = self.folder / f"{stem}.log"
         lines = self.head() + self.lines + ["quit", ".endc", ".end"]
         deck.write_text("\n".join(lines) + "\n")
-        init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-        init += [f"osdi '{path}'" for path in self.kit.osdi]
-        (self.folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        (self.folder / ".spiceinit").write_text("\n".join(spiceinit(self.kit)) + "\n")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), PDK=self.kit.name, OMP_NUM_THREADS="1")
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,

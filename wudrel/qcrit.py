@@ -127,27 +127,10 @@ def strikes(cell, loaded):
 # ----------------------------------------------------------------------------
 def ports(cell, path):
     """The cell's ports, in the order of its .subckt line in the netlist."""
-    cell = thmn.lookup(cell)
-    path = Path(path)
-    if not path.is_file():
-        raise QcritError(f"{shown(path)}: there is no netlist of {cell.name}")
-    text = path.read_text(errors="replace")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text)
-    if not match:
-        raise QcritError(f"{shown(path)}: no .subckt {cell.name}")
-    found = tuple(match[1].split())
-    wanted = set(cell.pins) | {cell.output, *char.SUPPLIES}
-    if set(found) != wanted or len(found) != len(wanted):
-        raise QcritError(f"{shown(path)}: ports {' '.join(found)} are not {' '.join(sorted(wanted))}")
-    body = text[match.end():]
-    end = re.search(r"(?im)^\.ends\b", body)
-    body = body[:end.start()] if end else body
-    devices = re.findall(r"(?im)^[xm]\S*\s+(.*)$", body)
-    node = liberty.STORAGE_NODE
-    if not any(node.lower() in (word.lower() for word in line.split()) for line in devices):
-        raise QcritError(f"{shown(path)}: no net {node} in {cell.name}, so its storage node cannot be struck; "
-                         f"the label {node} is missing from the layout or the net is not connected to a device")
-    return found
+    try:
+        return char.ports(cell, path)
+    except char.CharError as err:
+        raise QcritError(str(err)) from None
 
 
 def node_path(cell, node):
@@ -589,9 +572,7 @@ def standalone(cell, corner_name, netlist=None, folder=None, config=char.CONFIG)
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n.lib {kit.models} {section}\n.temp {number(corner.temp)}\n"
                       f".param vdd={number(corner.vdd)}\n")
-    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    init += [f"osdi '{path}'" for path in kit.osdi]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(char.spiceinit(kit)) + "\n")
     environment = {"SPICE_USERINIT_DIR": str(folder), "PDK": kit.name}
     netlist = Path(netlist or char.EXTRACTED / f"{cell.name}.spice")
     return Place(corner.name, corner.process, corner.vdd, header, netlist, folder, environment)
