@@ -50,10 +50,12 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(CELLS:%=cdl/%.cdl)
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
-# Characterisation: one ngspice session per cell and corner, on nproc workers
+# Characterisation: an arcs job and a races job per cell and corner, on nproc workers
 lib: $(LIB)
 
-$(LIB) &: $(EXTRACTED) $(LEF) wudrel/char.py wudrel/liberty.py wudrel/thmn.py $(CONFIG) signoff/wudrel.limits.toml
+CHAR_SOURCES := wudrel/char.py wudrel/deck.py wudrel/plan.py wudrel/screen.py wudrel/spice.py wudrel/liberty.py wudrel/thmn.py
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SOURCES) $(CONFIG) signoff/wudrel.limits.toml
 	@$(call timed,char,$(PYTHON) -m wudrel.char --out-dir build/lib $(CELLS))
 
 verilog: $(VERILOG)

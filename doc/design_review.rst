@@ -18,10 +18,12 @@ The project contains the cell template (layout/template.rb), the rule table
 (rules/sg13g2_hv.yaml), the THmn definition (wudrel/thmn.py), the layouts of
 the central cells wd_tap, wd_th12i_1, wd_th22_1, wd_th22n_1 and wd_th33n_1,
 the LEF and Verilog writers (wudrel/lef.py, wudrel/verilog.py), the
-characteriser and Liberty writer (wudrel/char.py, wudrel/liberty.py), the
-hold and critical-charge benches (wudrel/hold.py, wudrel/qcrit.py), the
-example block (example/) and the first version of the demonstrator ncl_demo
-(demo/, wudrel/demo.py, wudrel/floorplan.py), each with its tests.
+characteriser with its session, plan, deck and screening modules
+(wudrel/char.py, spice.py, plan.py, deck.py, screen.py), the Liberty writer
+(wudrel/liberty.py), the hold and critical-charge benches (wudrel/hold.py,
+wudrel/qcrit.py), the example block (example/) and the first version of the
+demonstrator ncl_demo (demo/, wudrel/demo.py, wudrel/floorplan.py), each
+with its tests.
 signoff's lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs
 and rebuilt checks run on the drawn cells, with the hold rows of the
 specification and the two TH33N faults, and its routed check runs on
@@ -594,3 +596,87 @@ and their coverage are listed below.
        copies of the database with a filler's VDD on no net and on another
        group's net (test_faulty_copy_fails with the cases filler_off_supply
        and filler_on_other_supply).
+
+6. Fourth reading: characterisation cost on slower hosts
+========================================================
+
+On the hosts of 2026-12-21 every ngspice session ran 2.2 to 2.8 times as long
+as on those of 2026-12-19 with the same decks, and CI of the central cells
+took 1,676 s on 8 cores, 1,248 s of it characterisation. The plan for the
+characterisation, the injection runs and the budget was read again against
+the characteriser and slices of its wd_th33n_1 deck. The findings and their
+coverage are listed below. BR2 and BR3 concern the injection benches, which
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 33 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - A walk through the state graph that measures many arcs in one long
+       transient must still replay each side state's history. In
+       wd_th33n_1 every reset fall and every data fall leaves X at 0, so
+       reaching A=0 B=1 C=0 after a reset fall takes 6 edges in a walk
+       against 3 from a settled start. A covering walk needs at least 94
+       edges per grid point against the 75 that the separate transients
+       replay, and saves only their start-up solves.
+     - high
+     - The walk is dropped. Side states are screened at the four corners
+       and the centre of the grid, the rest of the grid runs the slowest
+       case of each arc and every case within 2 % of it at a screening
+       point, and the recovery and removal bisections start from a bracket
+       around the neighbouring point's limit (doc/library.rst, sections 2.3
+       and 2.4). A second simulation at 0.1 ns and 0.04 pF runs every case
+       and holds the screened entry to the entry of all cases within 1 % or
+       1 ps.
+     - tests/test_screen.py: picks in both orders, a case kept at 1.9 %
+       and dropped at 2.1 %, a crossing between screening points found at
+       1.5 % and missed at 2.5 %, the second simulation's limits, the
+       bracket in ngspice with the limit inside it, just outside it on
+       either side and never changing, and the second simulation of every
+       logic cell at both corners in the build. The characterisation times
+       of the CI runs are in doc/library.rst, section 2.6.
+   * - BR2
+     - The injection budget was computed at 1.6 CPU s per simulated ns
+       (20 ps step, hosts of 2026-12-19). On today's hosts a 50 ps step
+       costs 1.7 CPU s per ns, so the campaign needs about 101 CPU minutes,
+       at least 13 wall minutes on 8 cores against the 8 planned.
+     - high
+     - The injection runs use a 100 ps longest step (1.2 CPU s per ns on a
+       ring of 1,008 transistors). Each group's bench makes one short clean
+       run and splits its strikes and outages over two runs that start from
+       reset, about 2,000 simulated ns in all, 60 CPU minutes.
+     - The CPU time of each injection run, printed by its bench in CI (not
+       built yet, signoff/pending row plan:review:BR2).
+   * - BR3
+     - A 10 fC PWL strike with a corner every 2 ps over 250 ps took 558
+       time points in 252 ps at a 50 ps longest step, against 32 in the
+       nanosecond before, because ngspice cuts its step after every
+       breakpoint. At the demonstrator's size one strike costs about
+       30 CPU s, 30 CPU minutes for 60 strikes, whatever the longest step.
+     - medium
+     - The PWL has a corner every 2 ps through the rise and the peak (the
+       first 30 ps) and every 10 ps in the tail, where a straight segment
+       departs from the 50 ps exponential by about 0.3 %.
+     - The injection checker's charge integration of every strike, and one
+       strike compared at 5 ps and at 100 ps (not built yet, signoff/pending
+       row plan:review:BR3).
+   * - BR4
+     - With the characterisation walks, the injection at 133 CPU minutes
+       and the faults at 40, the earlier totals of 161 CPU minutes and 45
+       wall minutes on 8 cores became about 280 and 68, over the 60 minutes
+       of CI, and about 140 minutes on 2 cores.
+     - high
+     - The budget is restated from the screened characterisation (about 50
+       CPU minutes for ten cells), the 100 ps injection (60) and the faults
+       (24): 188 CPU minutes and about 49 wall minutes on 8 cores. The
+       2-core time, about 95 minutes, stays open in signoff/pending.
+     - .ci/run's step times, and the CI times on 8 and 2 cores in each
+       change's closing note. The characterisation's share of this change
+       is in doc/library.rst, section 2.6, and the open 2-core time in the
+       signoff/pending row plan:ci:two_cores.

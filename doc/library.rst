@@ -133,12 +133,20 @@ slow_3p00V_125C    ss       3.00     125          mos_ss          lib/wudrel_slo
 
 wudrel/char.py characterises each logic cell on build/extracted/CELL.spice,
 the netlist with wiring capacitance that ``signoff extract`` writes, which is
-also the netlist that signoff simulates. Each cell runs at each corner in one
-ngspice session, single-threaded, from a control script that the
-characteriser generates in build/char/CORNER/CELL. The sessions run side by
-side on ``nproc`` workers. Every input is an ideal voltage source with a
-straight ramp, every output drives an ideal capacitor, and the supplies are
-ideal sources at VDD and 0 V.
+also the netlist that signoff simulates. Each cell runs at each corner in two
+jobs, each a chain of single-threaded ngspice sessions driven by control
+scripts that the characteriser generates in build/char/CORNER/CELL. The arcs
+job measures the delay, slew and energy tables (sections 2.3 and 2.5). The
+races job measures the input edges that switch no output, the recovery and
+removal limits (section 2.4) and the leakage states. The jobs run side by
+side on ``nproc`` workers, the one with the most simulated time first. Every
+input is an ideal voltage source with a straight ramp, every output drives an
+ideal capacitor, and the supplies are ideal sources at VDD and 0 V. The
+ngspice session itself (deck, run, log reader and CPU time of the ngspice
+process) is wudrel/spice.py, which the critical-charge bench shares. The
+arcs, side states and races are planned in wudrel/plan.py, the decks are
+written by wudrel/deck.py, and the screening and the bracket are
+wudrel/screen.py.
 
 The arcs come from the THmn definition (wudrel/thmn.py), not from a list
 written by hand. A state is an input vector with the output level. The states
@@ -148,9 +156,10 @@ vector. An arc is a pin whose move changes the output, and its side states
 are the states from which that move does so. Each side state is run along its
 shortest path and along at most one more path that enters it by another pin,
 since the two leave different charges on the inner nodes of the stacks. Each
-entry of a delay table is the slowest of these runs, each entry of a slew
-table the largest, and each entry of an energy table comes from the run whose
-delay was taken. For wd_th22n_1 the arcs are:
+pair of a side state and a path is a case. Each entry of a delay table is the
+slowest measured case, and the entries of the slew and energy tables at that
+grid point come from the run whose delay was taken. For wd_th22n_1 the arcs
+are:
 
 ======================  =======================  ================================  ====
 Arc                     Timing type and sense    Side states (A B RESET_B, X)      Runs
@@ -190,13 +199,7 @@ The other figures are measured as follows.
   The cell's figure is the mean of its states.
 - Recovery and removal are measured where the release of RESET_B and the
   fall of a data input race from a state in which their order decides the
-  output. The bisection runs 13 steps from -2 ns to 3 ns and gives the least
-  gap at which the cell ends at the level of the protected order, and, where
-  that level is 0, never reaches mid-rail on the way. It first checks that
-  the order fails at -2 ns and holds at 3 ns, and stops with an error
-  otherwise. The first event comes 4 ns after the last edge of the path into
-  the state, so that the second event's ramp at 1.6 ns slew (2.67 ns long)
-  starts after that edge even at -2 ns.
+  output, by the bracketed bisection of section 2.4.
 
 Every run ends after the input edge plus 4 ns and 50 ps per fF of load, and
 the characteriser stops with an error where the output is not within 5 % of
@@ -204,8 +207,9 @@ its rail at that time, where a measurement is missing, failed or not a
 number, and where ngspice reports an error. A table that bends sharply, with
 an entry off the line through its neighbours by more than 10 % of its own
 size (plus 2 ps and a quarter of its slew), gets the midpoints on both sides
-of the bend, measured in a second session. No table of any cell bent so
-sharply in the characterisation of this revision.
+of the bend, measured for the kept cases (section 2.3) in one more session of
+the arcs job. No table of any cell bent so sharply in the characterisation
+of this revision.
 
 The grid and the thresholds are listed below.
 
@@ -224,7 +228,65 @@ max_capacitance                the load at which the output's slowest slew
 Time step                      at most 100 ps, gear integration, reltol 1e-3
 =============================  =============================================
 
-2.3 Liberty
+2.3 Screening of side states
+----------------------------
+
+Every case of an arc runs first at the screening points, the four corners of
+the 7 x 7 grid and its centre (0.02 and 1.6 ns by 0.002 and 0.16 pF, and
+0.2 ns by 0.02 pF). The rest of the grid then runs only the cases that an
+arc keeps: at each screening point the slowest case, and every case whose
+delay comes within 2 % of the slowest's. A case that is the slowest only
+between screening points is thereby measured wherever it comes within 2 % at
+one of them, and the entry there is then its own. A case that stays more
+than 2 % below the slowest at all five points is not run on the rest of the
+grid. The pin capacitance point (0.05 ns into 0.002 pF) runs every case, as
+before, because its figure is the mean of every run that moves the pin.
+
+As a second simulation, every case of every arc also runs at 0.1 ns and
+0.04 pF, a point off the screening set. There the entry taken from the kept
+cases must equal the entry of all cases within 1 % or 1 ps, for delay and for
+slew, and the characteriser stops with an error otherwise. Its largest gaps
+are printed for every cell and corner and kept in figures.json. In the
+characterisation of this revision every gap was 0.00 ps at both corners.
+
+The cases of the four logic cells and those that screening keeps are listed
+below. The two paths into one side state differ by less than 1 % at every
+screening point, so both are kept, and only the side states of the clear
+arcs of wd_th22n_1 and wd_th33n_1 are dropped. The counts are the same at
+both corners.
+
+==============  =====  ====  ========================================
+Cell            Cases  Kept  Dropped
+==============  =====  ====  ========================================
+wd_th12i_1      8      8
+wd_th22_1       4      4
+wd_th22n_1      12     11    1 of the 4 cases of RESET_B fall
+wd_th33n_1      28     16    12 of the 14 cases of RESET_B fall
+==============  =====  ====  ========================================
+
+2.4 Recovery and removal
+------------------------
+
+Each race is bisected at the 3 x 3 points of the constraint grid. The
+bisection gives the least gap at which the cell ends at the level of the
+protected order, and, where that level is 0, never reaches mid-rail on the
+way. The first point of a race (0.05 ns related slew, 0.05 ns constrained
+slew) starts from the full range, -2 ns to 3 ns, and must find the order
+failing at -2 ns and holding at 3 ns. Every other point starts from a
+bracket reaching 0.3 ns below and above the limit at its neighbour, the point
+before it in its row or, for the first point of a row, the first point of the
+row before. Where both ends of that bracket give one outcome, the bracket
+widens to the end of the full range on the side where the limit must lie, and
+where the outcome is still the same there, the characteriser stops with an
+error. The bracket is halved until it is at most 2 ps wide, and the limit is
+its upper end, so a limit is at most 2 ps pessimistic. signoff's arcs check
+disturbs the cell 30 % short of each limit. A run ends 4.1 ns after its
+later event. The first event comes 4 ns after the last edge of the path into
+the state, so that the second event's ramp at 1.6 ns slew (2.67 ns long)
+starts after that edge even at -2 ns. No bracket widened in the
+characterisation of this revision.
+
+2.5 Liberty
 -----------
 
 The Liberty writer (wudrel/liberty.py) writes build/lib/wudrel_CORNER.lib

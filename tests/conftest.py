@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from wudrel import char, liberty, thmn
+from wudrel import char, liberty, plan, thmn
 
 TYPICAL = liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
 
@@ -19,7 +19,7 @@ def synthetic_figures(name, vdd=3.3):
     """
     cell = thmn.lookup(name)
     points = {}
-    for number, arc in enumerate(char.arcs(cell)):
+    for number, arc in enumerate(plan.arcs(cell)):
         for at, _ in enumerate(arc.cases):
             for i, slew in enumerate(char.SLEWS):
                 for j, load in enumerate(char.LOADS):
@@ -27,19 +27,19 @@ def synthetic_figures(name, vdd=3.3):
                     points["arc", arc.related, arc.edge, at, slew, load] = {
                         "delay": delay, "slew": delay / 2, "energy": (100 + at) * 1e-15 + load * vdd ** 2,
                         "capacitance": (5 + cell.pins.index(arc.related)) * 1e-15}
-    for (pin, edge), cases in char.quiet(cell).items():
+    for (pin, edge), cases in plan.quiet(cell).items():
         for at, _ in enumerate(cases):
             for slew in char.SLEWS:
                 points["quiet", pin, edge, at, slew] = {
                     "energy": (10 if edge == "rise" else -4) * 1e-15,
                     "capacitance": (5 + cell.pins.index(pin)) * 1e-15}
     raw = {}
-    for at, race in enumerate(char.races(cell)):
+    for at, race in enumerate(plan.races(cell)):
         for first in char.CONSTRAINT_SLEWS:
             for second in char.CONSTRAINT_SLEWS:
                 sign = 1 if race.kind == "recovery" else -1
                 raw[f"{at} {first:.6g} {second:.6g}"] = sign * (150e-12 + first / 4 + second / 8)
-    leakage = [{"when": when, "watts": (1 + k) * 1e-12} for k, (_, when) in enumerate(char.leakage_states(cell))]
+    leakage = [{"when": when, "watts": (1 + k) * 1e-12} for k, (_, when) in enumerate(plan.leakage_states(cell))]
     return {"cell": name, "corner": TYPICAL.name, "vdd": vdd, "grid": [list(char.SLEWS), list(char.LOADS)],
             "points": points, "constraints_raw": raw, "leakage": leakage, "sessions": []}
 

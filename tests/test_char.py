@@ -1,9 +1,8 @@
 # ============================================================================
-# test_char.py  Characteriser: output reader, picks, bends, set-up, states
+# test_char.py  Characteriser: picks, bends, set-up, figures, sessions
 # ============================================================================
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import synthetic_figures
-from wudrel import char, liberty, thmn
+from wudrel import char, deck, liberty, plan, screen, spice, thmn
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -19,71 +18,11 @@ CELL = "wd_th22n_1"
 
 
 # ----------------------------------------------------------------------------
-# ngspice output
+# Table entries
 # ----------------------------------------------------------------------------
-LOG = """\
-Reference value :  3.47600e-09
-d3                  =  3.838999e-10 targ=  2.033900e-09 trig=  1.650000e-09
-l3                  =  1.923677e-09
-cq3                 =  -1.23276e-13 from=  9.00000e-10 to=  6.00000e-09
-g0gap = 1.625E-10
-"""
-
-
-def test_output_values():
-    values = char.parse_output(LOG, {"d3", "l3", "cq3", "g0gap"})
-    assert values == {"d3": 3.838999e-10, "l3": 1.923677e-09, "cq3": -1.23276e-13, "g0gap": 1.625e-10}
-
-
-def test_missing_measurement_fails():
-    with pytest.raises(char.CharError, match="no measurement u3"):
-        char.parse_output(LOG, {"d3", "u3"})
-
-
-@pytest.mark.parametrize("line", [
-    "Error: measure  u3  trig(TARG) : out of interval",
-    " meas tran u3 when v(x)=2.64 td=1e-9 rise=1 failed!",
-])
-def test_failed_measurement_fails(line):
-    with pytest.raises(char.CharError, match="measurement u3 failed"):
-        char.parse_output(LOG + line + "\nu3 = 1e-9\n", {"d3", "u3"})
-
-
-@pytest.mark.parametrize("value", ["3.8389e-1x0", "nan", "inf", "--"])
-def test_garbled_number_fails(value):
-    with pytest.raises(char.CharError, match="measurement u3 is"):
-        char.parse_output(LOG + f"u3 = {value}\n", {"u3"})
-
-
-def test_value_printed_twice_fails():
-    with pytest.raises(char.CharError, match="printed 2 times"):
-        char.parse_output(LOG + "d3 = 1e-10\n", {"d3"})
-
-
-@pytest.mark.parametrize("line", ["Error: unknown subckt: xdut", "doAnalyses: TRAN:  Timestep too small"])
-def test_ngspice_error_fails(line):
-    with pytest.raises(char.CharError, match=line.split(":")[-1].strip()):
-        char.parse_output(LOG + line + "\n", {"d3"})
-
-
-# ----------------------------------------------------------------------------
-# Slowest side state
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("values, index", [([300e-12, 400e-12], 1), ([400e-12, 300e-12], 0),
-                                           ([1e-12, 5e-12, 3e-12], 1), ([2e-12, 2e-12], 0)])
-def test_slowest_picks_the_largest(values, index):
-    assert char.slowest(values) == index
-
-
-@pytest.mark.parametrize("values", [[], [1e-12, math.nan]])
-def test_slowest_of_nothing_fails(values):
-    with pytest.raises(char.CharError):
-        char.slowest(values)
-
-
 def test_tables_take_the_slowest_side_state_in_both_orders():
     figures = synthetic_figures(CELL)
-    arc, = [arc for arc in char.arcs(CELL) if (arc.related, arc.edge) == ("RESET_B", "fall")]
+    arc, = [arc for arc in plan.arcs(CELL) if (arc.related, arc.edge) == ("RESET_B", "fall")]
     assert len(arc.cases) == 4
     first, second = (char.SLEWS[2], char.LOADS[3]), (char.SLEWS[4], char.LOADS[1])
     for (slew, load), slow in ((first, 0), (second, 3)):
@@ -97,7 +36,7 @@ def test_tables_take_the_slowest_side_state_in_both_orders():
         assert result["delay"][i][j] == 500e-12
         assert result["side"][i][j] == slow
         assert result["energy"][i][j] == pytest.approx((50 + slow) * 1e-15)
-        assert result["slew"][i][j] == 100e-12      # the largest slew, from another side state
+        assert result["slew"][i][j] == 90e-12       # from the run whose delay was taken
 
 
 # ----------------------------------------------------------------------------
@@ -161,13 +100,6 @@ def run_char(*words):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_project_configuration_has_both_corners():
-    setup = char.read_config()
-    assert setup.kit == "ihp-sg13g2"
-    assert setup.corners["typ_3p30V_25C"] == liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
-    assert setup.corners["slow_3p00V_125C"] == liberty.Corner("slow_3p00V_125C", "ss", 3.0, 125.0)
-
-
 def test_kit_not_on_the_machine_fails(tmp_path):
     path = config(tmp_path, 'kit = "nokit"\n' + CORNER)
     result = run_char("--config", path, "--run-dir", tmp_path / "run", "--out-dir", tmp_path / "lib", CELL)
@@ -176,47 +108,10 @@ def test_kit_not_on_the_machine_fails(tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
-def test_kit_without_corner_models_fails(tmp_path, monkeypatch):
-    (tmp_path / "nokit").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(char.CharError, match="kit 'nokit' has no thick-oxide corner models"):
-        char.find_kit("nokit")
-
-
-def test_no_pdk_root_fails(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(char.CharError, match="PDK_ROOT is not set"):
-        char.find_kit("ihp-sg13g2")
-
-
 def test_undefined_corner_fails(tmp_path):
     result = run_char("--corner", "fast_3p60V_m40C", "--run-dir", tmp_path / "run", "--out-dir", tmp_path / "lib", CELL)
     assert result.returncode == 1
     assert "corner 'fast_3p60V_m40C' is not defined in signoff/wudrel.toml" in result.stderr
-
-
-def test_corner_without_models_section_fails(tmp_path):
-    setup = char.read_config(config(tmp_path, 'kit = "ihp-sg13g2"\n' + CORNER.replace('"tt"', '"nokit"')))
-    kit = char.find_kit(setup.kit)
-    with pytest.raises(char.CharError, match="has no section mos_nokit"):
-        char.section(kit, setup.corners["typ_3p30V_25C"])
-
-
-@pytest.mark.parametrize("text, message", [
-    ('kit = "ihp-sg13g2"\n[[corner]\n', "garbled configuration"),
-    (CORNER, "names 0 kits"),
-    ('kit = "ihp-sg13g2"\n' + CORNER.replace("vdd = 3.3\n", ""), "has no vdd"),
-    ('kit = "ihp-sg13g2"\n' + CORNER.replace("vdd = 3.3", 'vdd = "high"'), "not a number"),
-    ('kit = "ihp-sg13g2"\n', "defines no corner"),
-])
-def test_garbled_configuration_fails(tmp_path, text, message):
-    with pytest.raises(char.CharError, match=message):
-        char.read_config(config(tmp_path, text))
-
-
-def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(char.CharError, match="cannot read the configuration"):
-        char.read_config(tmp_path / "nokit.toml")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -265,81 +160,24 @@ def test_unknown_cell_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Arcs, side states and races from the THmn definition
-# ----------------------------------------------------------------------------
-def test_th22n_arcs():
-    found = {(arc.related, arc.edge): arc for arc in char.arcs(CELL)}
-    assert sorted(found) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise"),
-                             ("RESET_B", "fall"), ("RESET_B", "rise")]
-    assert {arc.sense for arc in found.values()} == {"positive_unate"}
-    assert found["RESET_B", "fall"].kind == "clear"
-    assert found["RESET_B", "rise"].kind == "combinational"
-    sides = {case.before for case in found["RESET_B", "fall"].cases}
-    assert sides == {char.Node(levels, 1) for levels in ((1, 1, 1), (0, 1, 1), (1, 0, 1))}
-    assert {case.before for case in found["A", "rise"].cases} == {char.Node((0, 1, 1), 0)}
-    assert {case.before for case in found["A", "fall"].cases} == {char.Node((1, 0, 1), 1)}
-    assert {case.before for case in found["RESET_B", "rise"].cases} == {char.Node((1, 1, 0), 0)}
-
-
-def test_ways_shortest_first_and_at_most_two():
-    cell = thmn.lookup(CELL)
-    paths, moves = char.explore(cell)
-    for node in paths:
-        found = char.ways(cell, node, paths, moves)
-        assert found[0] == paths[node]
-        assert 1 <= len(found) <= char.MOST_WAYS
-        assert len({char.arrival(path) for path in found}) == len(found)
-        for path in found:
-            assert path[-1] == node.levels
-
-
-@pytest.mark.parametrize("name", sorted(thmn.CELLS))
-def test_every_output_change_has_an_arc(name):
-    cell = thmn.lookup(name)
-    paths, moves = char.explore(cell)
-    covered = {(case.before, case.pin) for arc in char.arcs(cell) for case in arc.cases}
-    changes = {(node, pin) for (node, pin), after in moves.items() if node.output != after.output}
-    assert covered == changes
-
-
-def test_th22n_races():
-    races = char.races(CELL)
-    assert [(race.kind, race.related, race.related_edge, race.output) for race in races] == [
-        ("recovery", "A", "fall", 1), ("removal", "A", "fall", 0),
-        ("recovery", "B", "fall", 1), ("removal", "B", "fall", 0)]
-    assert {race.start for race in races} == {char.Node((1, 1, 0), 0)}
-
-
-def test_no_races_without_reset():
-    assert char.races("wd_th22_1") == []
-
-
-def test_th22n_leakage_states():
-    whens = [when for _, when in char.leakage_states(CELL)]
-    assert len(whens) == 10
-    assert "!A & B & RESET_B & X" in whens and "!A & B & RESET_B & !X" in whens
-    assert "A & B & !RESET_B & X" not in whens
-
-
-# ----------------------------------------------------------------------------
 # Checks on measured figures
 # ----------------------------------------------------------------------------
-def test_bracket_that_does_not_hold_the_limit_fails():
-    race = char.races(CELL)[0]
-    names = {"elo": "elo", "ehi": "ehi", "gap": "gap"}
-    key = (0, char.CONSTRAINT_SLEWS[0], char.CONSTRAINT_SLEWS[0])
-    good = {"elo": 0.0, "ehi": 1.0, "gap": 1.6e-10}
+def test_limit_of_a_race_is_the_high_end_of_its_bracket():
+    race = plan.races(CELL)[0]
+    names = screen.bisection_names("g0")
+    key = (0, char.CONSTRAINT_SLEWS[0], char.CONSTRAINT_SLEWS[1])
+    good = {"g0elo": 0.0, "g0ehi": 1.0, "g0lo": 1.59e-10, "g0hi": 1.6e-10, "g0wide": 0.0}
     assert char.constraint_figures(thmn.lookup(CELL), [race], {key: names}, good, "log") == {
         f"0 {key[1]:.6g} {key[2]:.6g}": 1.6e-10}
-    for low, high in ((1.0, 1.0), (0.0, 0.0)):
-        with pytest.raises(char.CharError, match="does not hold the limit"):
+    for low, high in ((1.0, 1.0), (0.0, 0.0), (1.0, 0.0)):
+        with pytest.raises(screen.ScreenError, match="log: recovery of RESET_B against A at slews 0.05 and 0.4 ns"):
             char.constraint_figures(thmn.lookup(CELL), [race], {key: names},
-                                    dict(good, elo=low, ehi=high), "log")
+                                    dict(good, g0elo=low, g0ehi=high), "log")
 
 
 def test_run_that_has_not_settled_fails():
     cell = thmn.lookup(CELL)
-    arc = char.arcs(cell)[0]
+    arc = plan.arcs(cell)[0]
     case = arc.cases[0]
     names = {key: key for key in ("final", "charge", "charge_end", "input", "input_end", "delay", "upper", "lower")}
     values = dict.fromkeys(names, 1e-12)
@@ -357,7 +195,7 @@ def test_run_that_has_not_settled_fails():
 
 def leakage_check(values, name=CELL):
     cell = thmn.lookup(name)
-    states = char.leakage_states(cell)[:1]
+    states = plan.leakage_states(cell)[:1]
     corner = liberty.Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
     names = [("p0", "h0", "z0" if cell.hysteresis else None)]
     return char.leakage_figures(cell, corner, states, names, {"p0": 1e-12, **values}, "log")
@@ -387,12 +225,12 @@ def test_output_fighting_the_holding_source_fails():
 # VSS. Delay to 50 % is R C ln 2, slew from 20 % to 80 % is R C ln 4, the
 # supply gives (C_load + 2 fF) VDD^2 for a rise and nothing for a fall.
 def test_switch_nor2_against_hand_calculation(tmp_path):
-    setup = char.read_config()
+    setup = spice.read_config()
     corner = setup.corners["typ_3p30V_25C"]
-    kit = char.find_kit(setup.kit)
+    kit = spice.find_kit(setup.kit)
     load = 20e-15
-    grid = ((char.QUICK, 0.1e-9), (char.LOADS[0], load))
-    figures = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, grid)
+    grid = ((deck.QUICK, 0.1e-9), (char.LOADS[0], load))
+    figures = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, grid, second=None)
     result = char.tables(figures)
     arcs = {(arc["related"], arc["edge"]): arc for arc in result["arcs"]}
     assert sorted(arcs) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise")]
@@ -417,22 +255,25 @@ def test_switch_nor2_against_hand_calculation(tmp_path):
     assert result["constraints"] == []
 
 
-def test_second_session_runs_only_the_extra_points(tmp_path):
-    setup = char.read_config()
+def test_extra_session_runs_only_the_new_points(tmp_path):
+    setup = spice.read_config()
     corner = setup.corners["typ_3p30V_25C"]
-    kit = char.find_kit(setup.kit)
-    grid = ((char.QUICK, 0.2e-9), (char.LOADS[0], 20e-15))
-    first = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, grid)
+    kit = spice.find_kit(setup.kit)
+    grid = ((deck.QUICK, 0.2e-9), (char.LOADS[0], 20e-15))
+    first = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, grid, second=None)
+    # a 2 x 2 grid is all screening points, so the arcs take one session and the races one
+    assert [session["stem"] for session in first["sessions"]] == ["screen", "races"]
     before = dict(first["points"])
-    wider = char.refined(((char.QUICK, 0.1e-9, 0.2e-9), grid[1]), {(0, 1)})
-    assert wider[0] == pytest.approx((char.QUICK, 0.075e-9, 0.1e-9, 0.15e-9, 0.2e-9))
-    second = char.measure("wd_th12i_1", corner, kit, CASES, tmp_path, wider, first)
-    assert (tmp_path / "typ_3p30V_25C" / "wd_th12i_1" / "session2.sp").is_file()
-    assert len(second["sessions"]) == 2
-    # every case of the four arcs at three new slews and both loads, and the quiet cases at the new slews
-    arcs_runs = sum(len(arc.cases) for arc in char.arcs("wd_th12i_1")) * 3 * len(grid[1])
-    quiet_runs = sum(len(cases) for cases in char.quiet("wd_th12i_1").values()) * 3
-    assert second["sessions"][1]["transients"] == arcs_runs + quiet_runs
+    wider = char.refined(((deck.QUICK, 0.1e-9, 0.2e-9), grid[1]), {(0, 1)})
+    assert wider[0] == pytest.approx((deck.QUICK, 0.075e-9, 0.1e-9, 0.15e-9, 0.2e-9))
+    second = char.measure_extra("wd_th12i_1", corner, kit, CASES, tmp_path, wider, first)
+    assert (tmp_path / "typ_3p30V_25C" / "wd_th12i_1" / "extra.sp").is_file()
+    assert [session["stem"] for session in second["sessions"]] == ["screen", "races", "extra"]
+    # the kept cases of the four arcs at three new slews and both loads, and the quiet cases at the new slews
+    kept = sum(len(cases) for cases in first["kept"].values())
+    assert kept == sum(len(arc.cases) for arc in plan.arcs("wd_th12i_1"))
+    quiet_runs = sum(len(cases) for cases in plan.quiet("wd_th12i_1").values()) * 3
+    assert second["sessions"][2]["transients"] == kept * 3 * len(grid[1]) + quiet_runs
     for key, point in before.items():
         assert second["points"][key] == point
     result = char.tables(second)

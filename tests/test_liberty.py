@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from conftest import TYPICAL, synthetic_figures, synthetic_library, tool
-from wudrel import char, liberty, thmn
+from wudrel import char, liberty, plan, thmn
 
 CELL = "wd_th22n_1"
 HYSTERESIS = sorted(name for name, cell in thmn.CELLS.items() if cell.hysteresis)
@@ -105,7 +105,7 @@ def test_written_cell_groups(typical_lib):
                          for timing in cell.one("pin", "RESET_B").all("timing"))
     assert constraints == [("A", "recovery_falling"), ("A", "removal_falling"),
                            ("B", "recovery_falling"), ("B", "removal_falling")]
-    assert len(cell.all("leakage_power")) == len(char.leakage_states(CELL)) == 10
+    assert len(cell.all("leakage_power")) == len(plan.leakage_states(CELL)) == 10
 
 
 def test_tables_read_back(typical_lib):

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import TYPICAL, synthetic_figures, tool
-from wudrel import char, liberty, thmn
+from wudrel import char, deck, liberty, spice, thmn
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "wd_th22n_1"
@@ -181,8 +181,8 @@ def test_constraint_grid_reaches_the_last_slew():
 def test_slowest_constraint_edge_starts_after_the_history():
     # At the low end of the bracket, the second event's slowest ramp starts
     # after the last edge of the history has ended.
-    start = char.GAP_LEAD + char.GAP_BRACKET[0] - char.ramp(char.CONSTRAINT_SLEWS[-1]) / 2
-    assert start > char.ramp(char.QUICK) / 2
+    start = deck.GAP_LEAD + deck.GAP_BRACKET[0] - deck.ramp(char.CONSTRAINT_SLEWS[-1]) / 2
+    assert start > deck.ramp(deck.QUICK) / 2
 
 
 # ----------------------------------------------------------------------------
@@ -233,13 +233,12 @@ def test_built_library_meets_its_slew_limit(corner):
 # output slew within 5 % of 1.6 ns: a load off by a factor of 2 would miss by
 # more than 30 %, and the fall's load, taken for the rise's, by about 10 %.
 def test_max_capacitance_against_a_second_simulation(tmp_path):
-    setup = char.read_config()
+    setup = spice.read_config()
     corner = setup.corners["slow_3p00V_125C"]
     written = liberty.read(ROOT / "lib" / f"wudrel_{corner.name}.lib")
     load = float(written.one("cell", CELL).one("pin", "X").get("max_capacitance")) * PF
     assert load < char.LOADS[-1]
-    kit = char.find_kit(setup.kit)
-    done = {"cell": CELL, "corner": corner.name, "sessions": [], "points": {}}
-    figures = char.measure(CELL, corner, kit, char.EXTRACTED, tmp_path, ((LIMIT,), (load,)), done)
+    kit = spice.find_kit(setup.kit)
+    figures = char.measure_arcs(CELL, corner, kit, char.EXTRACTED, tmp_path, ((LIMIT,), (load,)), second=None)
     slews = [point["slew"] for key, point in figures["points"].items() if key[0] == "arc"]
     assert max(slews) == pytest.approx(LIMIT, rel=0.05)

@@ -8,15 +8,12 @@ import dataclasses
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from wudrel import char, liberty, thmn
-from wudrel.char import number
+from wudrel import char, liberty, spice, thmn
+from wudrel.spice import node_name, number
 from wudrel.rules import ROOT, shown
 
 RUN_DIR = ROOT / "build" / "qcrit"
@@ -136,7 +133,7 @@ def ports(cell, path):
 def node_path(cell, node):
     """The node as the bench names it: an output port, or an inner net of the instance."""
     cell = thmn.lookup(cell)
-    return char.node_name(node) if node == cell.output else f"xdut.{node.lower()}"
+    return node_name(node) if node == cell.output else f"xdut.{node.lower()}"
 
 
 # ----------------------------------------------------------------------------
@@ -163,16 +160,16 @@ class Script:
         lines = [f"* {self.title}",
                  f'.include "{self.header}"',
                  f'.include "{self.netlist}"',
-                 f"xdut {' '.join(map(char.node_name, self.ports))} {cell.name}",
+                 f"xdut {' '.join(map(node_name, self.ports))} {cell.name}",
                  f"vvdd vdd 0 {number(self.vdd)}",
                  "vvss vss 0 0"]
-        lines += [f"v{char.node_name(pin)} {char.node_name(pin)} 0 pwl(0 0)" for pin in cell.pins]
+        lines += [f"v{node_name(pin)} {node_name(pin)} 0 pwl(0 0)" for pin in cell.pins]
         for node in nodes(cell):
             tag = node.lower()
             lines += [f"vsense{tag} {node_path(cell, node)} sense{tag} 0",
                       f"istrike{tag} sense{tag} 0 exp(0 0 {number(STRIKE_AT)} {number(RISE)} "
                       f"{number(STRIKE_AT)} {number(FALL)})"]
-        lines += [f"cxload {char.node_name(cell.output)} 0 0",
+        lines += [f"cxload {node_name(cell.output)} 0 0",
                   ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-12",
                   ".control"]
         return lines
@@ -183,13 +180,13 @@ class Script:
         for pin, first, level in zip(self.cell.pins, state.setting, state.levels):
             points = [(0.0, first), (EDGE_AT, first), (EDGE_AT + EDGE, level)]
             text = " ".join(f"{number(time)} {number(self.vdd * value)}" for time, value in points)
-            lines.append(f"alter @v{char.node_name(pin)}[pwl] = [ {text} ]")
+            lines.append(f"alter @v{node_name(pin)}[pwl] = [ {text} ]")
         return lines
 
     def run(self, tag, strike, charge, upset, held):
         """One transient at the charge (a number or a vector name in fC); sets shell variable upset."""
         node = strike.node.lower()
-        out = char.node_name(self.cell.output)
+        out = node_name(self.cell.output)
         middle = number(self.vdd / 2)
         amplitude = f"$&{tag}amp"
         test = f"{tag}ve < {middle}" if held else f"{tag}ve > {middle}"
@@ -296,14 +293,14 @@ class Script:
     def capacitance(self, index, state, load):
         """A circuit of its own for the AC analysis of both nodes at the hold point."""
         cell = self.cell
-        out = char.node_name(cell.output)
+        out = node_name(cell.output)
         name = f"hold{index}.cir"
         circuit = [f"* {cell.name} hold point {index}: {state.text(cell)}, output held at {state.held}",
                    f'.include "{self.header}"',
                    f'.include "{self.netlist}"',
-                   f"xdut {' '.join(map(char.node_name, self.ports))} {cell.name}",
+                   f"xdut {' '.join(map(node_name, self.ports))} {cell.name}",
                    f"vvdd vdd 0 {number(self.vdd)}", "vvss vss 0 0"]
-        circuit += [f"v{char.node_name(pin)} {char.node_name(pin)} 0 {number(self.vdd * level)}"
+        circuit += [f"v{node_name(pin)} {node_name(pin)} 0 {number(self.vdd * level)}"
                     for pin, level in zip(cell.pins, state.levels)]
         circuit += [f"iac{node.lower()} 0 {node_path(cell, node)} dc 0 ac 0" for node in nodes(cell)]
         # Both levels solve the hold point, so the output is held at DC through an
@@ -387,7 +384,7 @@ def parse_log(text, count, holds=0, node_names=(), where="ngspice"):
     outcomes, outputs, capacitances = {}, {}, {}
     aborted = gave_up = retries = 0
     for line in text.splitlines():
-        if char.FAILED.match(line):
+        if spice.FAILED.match(line):
             raise QcritError(f"{where}: a measurement failed: {line.strip()}")
         if ABORTED.search(line):
             aborted += 1
@@ -395,7 +392,7 @@ def parse_log(text, count, holds=0, node_names=(), where="ngspice"):
         if GAVE_UP.search(line):
             gave_up += 1
             continue
-        if char.ERROR.search(line):
+        if spice.ERROR.search(line):
             raise QcritError(f"{where}: {line.strip()}")
         words = line.split()
         if not words or words[0] not in RESULT_WORDS:
@@ -555,27 +552,27 @@ class Place:
     netlist: Path
     folder: Path
     environment: dict
+    init: tuple = None  # lines of an ngspice start-up file for the folder, or None for the user's own
 
 
-def standalone(cell, corner_name, netlist=None, folder=None, config=char.CONFIG):
+def standalone(cell, corner_name, netlist=None, folder=None, config=spice.CONFIG):
     """A place to run outside signoff: the corner from the configuration and a header of the kit's models."""
     cell = thmn.lookup(cell)
-    setup = char.read_config(config)
-    corner = char.corner_of(setup, corner_name)
     try:
-        kit = char.find_kit(setup.kit)
-        section = char.section(kit, corner)
-    except char.CharError as err:
+        setup = spice.read_config(config)
+        corner = spice.corner_of(setup, corner_name)
+        kit = spice.find_kit(setup.kit)
+        section = spice.section(kit, corner)
+    except spice.SpiceError as err:
         raise QcritError(str(err)) from None
     folder = Path(folder or RUN_DIR / corner.name / cell.name)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n.lib {kit.models} {section}\n.temp {number(corner.temp)}\n"
                       f".param vdd={number(corner.vdd)}\n")
-    (folder / ".spiceinit").write_text("\n".join(char.spiceinit(kit)) + "\n")
-    environment = {"SPICE_USERINIT_DIR": str(folder), "PDK": kit.name}
+    init, environment = spice.spiceinit(kit), {"PDK": kit.name}
     netlist = Path(netlist or char.EXTRACTED / f"{cell.name}.spice")
-    return Place(corner.name, corner.process, corner.vdd, header, netlist, folder, environment)
+    return Place(corner.name, corner.process, corner.vdd, header, netlist, folder, environment, tuple(init))
 
 
 def from_signoff():
@@ -595,27 +592,12 @@ def from_signoff():
 
 def execute(place, lines, circuits, stem):
     """Write the deck and its circuits, run ngspice once; (log text, CPU seconds, wall seconds)."""
-    folder = place.folder
-    for name, circuit in circuits.items():
-        (folder / name).write_text("\n".join(circuit) + "\n")
-    deck = folder / f"{stem}.sp"
-    log = folder / f"{stem}.log"
-    deck.write_text("\n".join(lines + ["quit", ".endc", ".end"]) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", **place.environment)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.monotonic()
+    session = spice.Session(place.folder, place.init, place.environment)
     try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as err:
-        raise QcritError(f"cannot run ngspice ({err.strerror})") from err
-    wall = time.monotonic() - started
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise QcritError(f"{shown(log)}: ngspice ended with code {done.returncode}")
-    return done.stdout, cpu, wall
+        run = session.run(stem, lines, circuits)
+    except spice.SpiceError as err:
+        raise QcritError(str(err)) from None
+    return run.text, run.cpu, run.wall
 
 
 def measure(cell, place, chosen=None):
@@ -844,7 +826,7 @@ def main(argv=None):
         lines = short_report(cell, place) if args.short else report(cell, place, *measure(cell, place))
         for line in lines:
             print(line)
-    except (QcritError, thmn.ThmnError, char.CharError) as err:
+    except (QcritError, thmn.ThmnError, char.CharError, spice.SpiceError) as err:
         print(f"wudrel.qcrit: {err}", file=sys.stderr)
         return 1
     return 0
