@@ -267,7 +267,7 @@ def test_extra_session_runs_only_the_new_points(tmp_path):
     wider = char.refined(((deck.QUICK, 0.1e-9, 0.2e-9), grid[1]), {(0, 1)})
     assert wider[0] == pytest.approx((deck.QUICK, 0.075e-9, 0.1e-9, 0.15e-9, 0.2e-9))
     second = char.measure_extra("wd_th12i_1", corner, kit, CASES, tmp_path, wider, first)
-    assert (tmp_path / "typ_3p30V_25C" / "wd_th12i_1" / "extra.sp").is_file()
+    assert (tmp_path / "typ_3p30V_25C" / "wd_th12i_1" / "arcs" / "extra.sp").is_file()
     assert [session["stem"] for session in second["sessions"]] == ["screen", "races", "extra"]
     # the kept cases of the four arcs at three new slews and both loads, and the quiet cases at the new slews
     kept = sum(len(cases) for cases in first["kept"].values())

@@ -197,8 +197,11 @@ def collect(cell, corner, wanted, values, silent=False):
             for key, (names, span, case) in wanted.items()}
 
 
-def folder_of(run_dir, corner, cell):
+def folder_of(run_dir, corner, cell, part=None):
+    """build/char/CORNER/CELL, and in it a folder of its own for each job, which run side by side."""
     folder = Path(run_dir) / corner.name / thmn.lookup(cell).name
+    if part:
+        folder = folder / part
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -221,7 +224,7 @@ def measure_arcs(cell, corner, kit, netlist_dir=EXTRACTED, run_dir=RUN_DIR, grid
     """
     cell = thmn.lookup(cell)
     slews, loads = grid or (SLEWS, LOADS)
-    folder = folder_of(run_dir, corner, cell)
+    folder = folder_of(run_dir, corner, cell, "arcs")
     timing = plan.arcs(cell)
     screening = [(slews[i], loads[j]) for i, j in screen.screening_points(len(slews), len(loads))]
     every = list(product(slews, loads))
@@ -294,7 +297,7 @@ def measure_extra(cell, corner, kit, netlist_dir, run_dir, grid, figures):
     and the quiet cases at the new slews."""
     cell = thmn.lookup(cell)
     slews, loads = grid
-    folder = folder_of(run_dir, corner, cell)
+    folder = folder_of(run_dir, corner, cell, "arcs")
     measured = dict(figures["points"])
     deck = new_deck(cell, corner, kit, netlist_dir)
     wanted, silent = {}, {}
@@ -344,7 +347,7 @@ def neighbour(i, j):
 def measure_races(cell, corner, kit, netlist_dir=EXTRACTED, run_dir=RUN_DIR, slews=SLEWS, loads=LOADS):
     """Input edges that switch no output, at every slew, the limits of the races and the leakage."""
     cell = thmn.lookup(cell)
-    folder = folder_of(run_dir, corner, cell)
+    folder = folder_of(run_dir, corner, cell, "races")
     figures = empty_figures(cell, corner, (slews, loads))
     deck = new_deck(cell, corner, kit, netlist_dir)
     silent = {}
