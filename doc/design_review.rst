@@ -143,7 +143,7 @@ The findings and their coverage are listed in the table below.
        windows are 6 ns, and the injection and fault steps start first. The
        2-core figure stays open until it is measured.
      - The step times printed by .ci/run, in place for the steps built so
-       far. The CI run of commit 6f21a20 took 1,025 s on 8 cores and 1,534 s
+       far. The CI run of commit 90680c3 took 487 s on 8 cores and 1,071 s
        on 2 cores (GR3). The complete design is not built yet, and its
        2-core estimate stands in signoff/pending as plan:ci:two_cores.
    * - DR8
@@ -536,12 +536,12 @@ and their coverage are listed below.
      - The budget is recounted, injection runs are sized from the first
        routed block's TDD, and each long bench gets a cap on its workers.
      - The step times printed by .ci/run, which include ``make demo`` and
-       ``make hardening-demo``. In the CI run of commit 6f21a20 on a clean
-       clone, ``make demo`` took 9 s and the whole run 1,025 s on 8 cores
-       (characterisation 716 s, pytest 143 s, signoff 116 s). The same run
-       pinned to 2 cores with taskset -c 0,1 took 7 s for ``make demo`` and
-       1,534 s in all (characterisation 1,084 s, pytest 222 s, signoff
-       181 s). The injection benches are not built yet, and the 2-core
+       ``make hardening-demo``. In the CI run of commit 90680c3 on a clean
+       clone, ``make demo`` took 6 s and the whole run 487 s on 8 cores
+       (characterisation 281 s, pytest 94 s, signoff 72 s). The same run
+       pinned to 2 cores with taskset -c 0,1 took 8 s for ``make demo`` and
+       1,071 s in all (characterisation 588 s, pytest 219 s, signoff
+       217 s). The injection benches are not built yet, and the 2-core
        estimate of the complete design stands in signoff/pending as
        plan:ci:two_cores.
    * - GR4

@@ -135,7 +135,8 @@ wudrel/char.py characterises each logic cell on build/extracted/CELL.spice,
 the netlist with wiring capacitance that ``signoff extract`` writes, which is
 also the netlist that signoff simulates. Each cell runs at each corner in two
 jobs, each a chain of single-threaded ngspice sessions driven by control
-scripts that the characteriser generates in build/char/CORNER/CELL. The arcs
+scripts that the characteriser generates in a folder of the job's own,
+build/char/CORNER/CELL/arcs or races. The arcs
 job measures the delay, slew and energy tables (sections 2.3 and 2.5). The
 races job measures the input edges that switch no output, the recovery and
 removal limits (section 2.4) and the leakage states. The jobs run side by
@@ -323,27 +324,66 @@ each kind of figure against fresh ngspice runs. The rebuilt check holds
 lib/ to build/lib/ within 1 %. ``make update-views`` copies the built Liberty
 into lib/.
 
-The sessions of the characterisation of 2026-12-20 at commit 99a6d8c, on
-8 cores, are listed below. All eight ran side by side, so the step took as
-long as the longest, 1163 s. The step took 447 to 488 s in CI runs before
-that day and 998 to 1207 s in the CI runs of that day with the earlier
-constraint grid, which stopped at 0.8 ns, so the machine, not the grid, set
-the difference.
+2.6 Run time
+------------
 
-==============  ==========  ====================  ====================
-Cell            Transients  typ_3p30V_25C (s)     slow_3p00V_125C (s)
-==============  ==========  ====================  ====================
-wd_th12i_1      420         38                    40
-wd_th22_1       252         47                    44
-wd_th22n_1      1254        283                   239
-wd_th33n_1      2350        1162                  1066
-==============  ==========  ====================  ====================
+The characteriser prints the transients and the CPU time of every session,
+and keeps them in build/char/CORNER/CELL/figures.json. The CPU time is that
+of the ngspice process alone. The sessions of the characterisation in the CI
+run of commit 90680c3, on 8 cores with all 16 jobs side by side, are listed
+below. The step took 281 s wall and 1,317 CPU s, against 716 s and 1,837 CPU s
+in the CI run of commit 6f21a20, before screening. The wall time is that of
+wd_th33n_1's arcs job at tt. The screening session also runs every case at
+the pin capacitance point and at the second simulation's point.
 
-wd_th33n_1 needs 14 runs of RESET_B's clear arc at each grid point, one for
-each of its 7 side states and two paths into each, and 6 races of 135
-transients each. Each of its transients also takes about twice as long
-as one of wd_th22n_1.
+==============  =================  ==========  ==========  =======  =======  =======  =======  ==========  ==========
+Cell            Corner             Transients  Cases       Screen   Grid     Races    CPU (s)  Arcs job    Races job
+                                               kept        CPU (s)  CPU (s)  CPU (s)           wall (s)    wall (s)
+==============  =================  ==========  ==========  =======  =======  =======  =======  ==========  ==========
+wd_th12i_1      typ_3p30V_25C      420         8 of 8      4        18       1        24       23          1
+wd_th12i_1      slow_3p00V_125C    420         8 of 8      4        18       1        24       23          1
+wd_th22_1       typ_3p30V_25C      252         4 of 4      3        29       4        36       32          4
+wd_th22_1       slow_3p00V_125C    252         4 of 4      3        20       4        28       23          4
+wd_th22n_1      typ_3p30V_25C      1080        11 of 12    14       69       64       146      83          64
+wd_th22n_1      slow_3p00V_125C    1080        11 of 12    11       72       56       139      83          56
+wd_th33n_1      typ_3p30V_25C      1648        16 of 28    69       210      200      480      280         201
+wd_th33n_1      slow_3p00V_125C    1648        16 of 28    71       200      169      440      271         170
+==============  =================  ==========  ==========  =======  =======  =======  =======  ==========  ==========
 
+The old and the new characteriser were run back to back on 2026-12-21, each
+session alone on one core of the same machine, with at most four such pairs
+running at a time: the characteriser of commit cb38f34, one session per cell
+and corner, and that of commit 90680c3, with its arcs and races jobs one after
+the other. The CPU times are listed below.
+
+==============  =================  ===========  ==========  ===========  ==========  =====
+Cell            Corner             Transients   CPU (s)     Transients   CPU (s)     Ratio
+                                   before       before      new          new
+==============  =================  ===========  ==========  ===========  ==========  =====
+wd_th12i_1      typ_3p30V_25C      420          27          420          31          1.14
+wd_th12i_1      slow_3p00V_125C    420          28          420          25          0.90
+wd_th22_1       typ_3p30V_25C      252          33          252          28          0.84
+wd_th22_1       slow_3p00V_125C    252          23          252          22          0.98
+wd_th22n_1      typ_3p30V_25C      1254         200         1080         156         0.78
+wd_th22n_1      slow_3p00V_125C    1254         147         1080         132         0.90
+wd_th33n_1      typ_3p30V_25C      2350         745         1648         472         0.63
+wd_th33n_1      slow_3p00V_125C    2350         686         1648         414         0.60
+All             both               8552         1888        7120         1280        0.68
+==============  =================  ===========  ==========  ===========  ==========  =====
+
+The four cells together take 0.68 of the CPU time that they took before, and
+wd_th33n_1 0.63 at tt and 0.60 at ss, so the target of half is not met
+(signoff/pending, plan:ci:char_budget). Screening
+saves transients only where an arc has side states far apart in delay: the
+two paths into one side state differ by less than 1 %, so both are always
+kept, and wd_th12i_1 and wd_th22_1 keep every case. wd_th33n_1 keeps 16 of
+its 28 cases, not the 8 to 12 that the budget assumed. The bracket saves 4 of the
+15 transients of each bisection point after the first. wd_th12i_1 and
+wd_th22_1 run the same transients as before, so their ratios (0.84 to 1.14)
+show how much one session varies on this machine. With all 8 cores busy
+the same sessions take more CPU time than with four (1,494 CPU s in the
+characterisation of ``make update-views`` for commit 90680c3, against 1,280 s
+in the table), so the CI figures above are the higher.
 
 3. Hold test
 ============

@@ -22,10 +22,9 @@ Two commands do all the set-up on a fresh machine, from the project's root:
     make test    # build, route the example and the demonstrator, run pytest, the hardening deck and signoff run signoff/wudrel.toml
 
 `make` runs the layout macros, writes LEF, extracts the cells with
-`signoff extract`, characterises them into build/lib (about 8 minutes on
-8 cores before 2026-12-20, 16 to 23 minutes in the CI runs of 2026-12-20
-and 21 up to commit 0e9f49f, and 12 minutes in the CI run of commit 6f21a20,
-most of it for wd_th33n_1) and writes the
+`signoff extract`, characterises them into build/lib (5 minutes and
+22 CPU minutes in the CI run of commit 90680c3 on 8 cores, most of it for
+wd_th33n_1; doc/library.rst, section 2.6) and writes the
 Verilog models, whose delays come from the typical Liberty. `make update-views`
 copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for a
 commit. `make example` places and routes the example block in OpenROAD
