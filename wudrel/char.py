@@ -285,7 +285,8 @@ def second_simulation(cell, corner, figures, point):
         rows.append({"arc": arc_name(arc), "cases": len(found), "kept": len(kept),
                      "delay_gap": abs(chosen["delay"] - full["delay"]),
                      "slew_gap": abs(chosen["slew"] - full["slew"])})
-        for kind in misses:
+        if misses:
+            kind = misses[0]
             raise CharError(f"{cell.name} at {corner.name}: second simulation at {point[0] / NS:g} ns, "
                             f"{point[1] / FF:g} fF: the screened {kind} of {arc_name(arc)} is "
                             f"{chosen[kind] / PS:.2f} ps, and every case gives {full[kind] / PS:.2f} ps")
