@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from wudrel import qcrit, thmn
+from wudrel import qcrit, spice, thmn
 from wudrel.qcrit import Outcome, Row, State, Strike
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,7 +204,7 @@ def test_bad_log_fails(name, message):
 
 
 def test_transient_count_skips_single_points():
-    assert qcrit.transient_count((CASES / "good.out").read_text()) == 3
+    assert spice.transient_count((CASES / "good.out").read_text()) == 3
 
 
 # ----------------------------------------------------------------------------

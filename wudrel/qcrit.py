@@ -570,7 +570,7 @@ def standalone(cell, corner_name, netlist=None, folder=None, config=spice.CONFIG
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n.lib {kit.models} {section}\n.temp {number(corner.temp)}\n"
                       f".param vdd={number(corner.vdd)}\n")
-    init, environment = spice.spiceinit(kit), {"PDK": kit.name}
+    init, environment = spice.kit_setup(kit)
     netlist = Path(netlist or char.EXTRACTED / f"{cell.name}.spice")
     return Place(corner.name, corner.process, corner.vdd, header, netlist, folder, environment, tuple(init))
 
@@ -591,13 +591,12 @@ def from_signoff():
 
 
 def execute(place, lines, circuits, stem):
-    """Write the deck and its circuits, run ngspice once; (log text, CPU seconds, wall seconds)."""
+    """Write the deck and its circuits and run ngspice once (a spice.Run)."""
     session = spice.Session(place.folder, place.init, place.environment)
     try:
-        run = session.run(stem, lines, circuits)
+        return session.run(stem, lines, circuits)
     except spice.SpiceError as err:
         raise QcritError(str(err)) from None
-    return run.text, run.cpu, run.wall
 
 
 def measure(cell, place, chosen=None):
@@ -628,7 +627,8 @@ def measure(cell, place, chosen=None):
     for index, (state, load) in enumerate(points):
         lines += script.capacitance(index, state, load)
 
-    text, cpu, wall = execute(place, lines, script.circuits, "qcrit")
+    run = execute(place, lines, script.circuits, "qcrit")
+    text = run.text
     where = shown(place.folder / "qcrit.log")
     log = parse_log(text, len(found), len(points), nodes(cell), where)
     rows = judge(cell, found, log.outcomes)
@@ -644,13 +644,7 @@ def measure(cell, place, chosen=None):
         index = points.index((strike.state, strike.load))
         farads = capacitances[index, strike.node]
         filled.append(dataclasses.replace(row, capacitance=farads / FF))
-    transients = transient_count(text)
-    return filled, {"cpu": cpu, "wall": wall, "transients": transients, "retries": log.retries}
-
-
-def transient_count(text):
-    """Transients in a log; an operating point or a one-point AC analysis has a single row."""
-    return sum(int(rows) > 1 for rows in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", text))
+    return filled, {"cpu": run.cpu, "wall": run.wall, "transients": run.transients, "retries": log.retries}
 
 
 # ----------------------------------------------------------------------------
@@ -674,7 +668,7 @@ def confirm(cell, place, strike, charges, stem="confirm"):
                   *script.charge_error(tag, number(charge)),
                   f'echo "point {index} upset ${tag}up qerr ${tag}qerr"',
                   "destroy all", f"let {tag}sense = ${tag}sensekept"]
-    text, _, _ = execute(place, lines, {}, stem)
+    text = execute(place, lines, {}, stem).text
     where = shown(place.folder / f"{stem}.log")
     parse_log(text, 0, where=where)
     found = {}
@@ -722,7 +716,7 @@ def pulse_response(cell, place, state, node, stem="response"):
     title = f"{cell.name} at {place.corner}: short pulse by {GENERATOR}"
 
     script = Script(cell, place.vdd, place.header, place.netlist, port_order, title)
-    text, _, _ = execute(place, script.head() + script.capacitance(0, state, 0.0), script.circuits, f"{stem}_ac")
+    text = execute(place, script.head() + script.capacitance(0, state, 0.0), script.circuits, f"{stem}_ac").text
     log = parse_log(text, 0, 1, nodes(cell), shown(place.folder / f"{stem}_ac.log"))
     if (log.outputs[0] > place.vdd / 2) != bool(state.held):
         raise QcritError(f"{cell.name}: the hold point of {state.text(cell)} has the output at "
@@ -748,7 +742,7 @@ def pulse_response(cell, place, state, node, stem="response"):
               f"meas tran {tag}q integ i(vsense{lower}) from=0 to={number(end)}",
               f'echo "short level ${tag}level before $&{tag}before top $&{tag}top '
               f'bottom $&{tag}bottom charge $&{tag}q"']
-    text, _, _ = execute(place, lines, {}, stem)
+    text = execute(place, lines, {}, stem).text
     where = shown(place.folder / f"{stem}.log")
     parse_log(text, 0, where=where)
     found = [line for line in text.splitlines() if line.startswith("short")]

@@ -131,6 +131,11 @@ def spiceinit(kit):
     return ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi '{path}'" for path in kit.osdi]
 
 
+def kit_setup(kit):
+    """(start-up lines, environment) of a session on the kit's models."""
+    return spiceinit(kit), {"PDK": kit.name}
+
+
 # ----------------------------------------------------------------------------
 # Deck text
 # ----------------------------------------------------------------------------
@@ -223,7 +228,7 @@ class Session:
 
     @classmethod
     def for_kit(cls, folder, kit):
-        return cls(folder, spiceinit(kit), {"PDK": kit.name})
+        return cls(folder, *kit_setup(kit))
 
     def run(self, stem, lines, circuits=None):
         """Write the deck STEM.sp (the lines, then the end of the control script) and
