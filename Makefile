@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 OPENROAD ?= openroad
 CONFIG   := signoff/wudrel.toml
 
-CELLS   := wd_tap wd_th12i_1 wd_th22_1 wd_th22n_1 wd_th33n_1
+CELLS   := wd_tap wd_fill_1 wd_tie wd_inv_2 wd_buf_4 wd_th12_1 wd_th12i_1 wd_th22_1 wd_th22n_1 wd_th33n_1
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 TYPICAL := build/lib/wudrel_typ_3p30V_25C.lib
 

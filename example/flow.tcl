@@ -63,7 +63,7 @@ detailed_placement
 check_placement -verbose
 
 # Fillers come after global_connect, so the supply pins are joined again.
-filler_placement -prefix FILLER_ wd_tap
+filler_placement -prefix FILLER_ wd_fill_1
 global_connect
 check_placement -verbose
 

@@ -45,10 +45,12 @@ def synthetic_figures(name, vdd=3.3):
 
 
 def synthetic_library(names=None, areas=None):
-    """A Liberty text at the typical corner from made-up figures of the logic cells and wd_tap."""
-    names = sorted(thmn.CELLS) if names is None else names
-    results = {name: char.tables(synthetic_figures(name)) for name in names}
-    areas = areas or {name: 10.0 + k for k, name in enumerate(sorted([*names, "wd_tap"]))}
+    """A Liberty text at the typical corner from made-up figures of the logic
+    cells, wd_tie, wd_tap and wd_fill_1."""
+    names = sorted(thmn.CELLS) + sorted(thmn.TIES) if names is None else names
+    results = {name: {"cell": name, "leakage": 3e-12} if name in thmn.TIES else char.tables(synthetic_figures(name))
+               for name in names}
+    areas = areas or {name: 10.0 + k for k, name in enumerate(sorted([*names, "wd_fill_1", "wd_tap"]))}
     return liberty.library_text(TYPICAL, results, areas, (char.SLEWS, char.LOADS), char.CONSTRAINT_SLEWS)
 
 

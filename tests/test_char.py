@@ -281,3 +281,47 @@ def test_extra_session_runs_only_the_new_points(tmp_path):
     assert len(fall["delay"]) == 5
     # the switch-level delay does not depend on the input slew
     assert [row[1] for row in fall["delay"]] == pytest.approx([10e3 * 22e-15 * math.log(2)] * 5, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Tie cell
+# ----------------------------------------------------------------------------
+# tests/cases/char/wd_tie.spice holds each output through 10 kohm at its rail
+# and leaks 1 Gohm between the rails, so the leakage is VDD^2 / 1 Gohm.
+def test_tie_leakage_against_hand_calculation(tmp_path):
+    setup = spice.read_config()
+    kit = spice.find_kit(setup.kit)
+    for corner in setup.corners.values():
+        found = char.tie_job("wd_tie", corner, kit, CASES, tmp_path)
+        assert found["leakage"] == pytest.approx(corner.vdd ** 2 / 1e9, rel=0.01), corner.name
+        assert found["sessions"][0]["transients"] == 0
+
+
+@pytest.mark.parametrize("share, ok", [(0.049, True), (0.051, False)])
+def test_tie_output_off_its_rail_fails(share, ok, tmp_path):
+    # A divider takes L_LO up by the share of VDD, just inside or just past the 5 % bound
+    setup = spice.read_config()
+    corner = setup.corners["typ_3p30V_25C"]
+    netlist = tmp_path / "netlists"
+    netlist.mkdir()
+    low = 10e3 * share / (1 - share)
+    (netlist / "wd_tie.spice").write_text(
+        ".subckt wd_tie L_HI L_LO VDD VSS\nrhi VDD L_HI 10k\n"
+        f"rlo L_LO VSS {low:.6g}\nrup VDD L_LO 10k\n.ends wd_tie\n")
+    kit = spice.find_kit(setup.kit)
+    if ok:
+        char.tie_job("wd_tie", corner, kit, netlist, tmp_path / "run")
+    else:
+        with pytest.raises(char.CharError, match="L_LO of wd_tie is at 0.168 V, not within 5% of 0 V"):
+            char.tie_job("wd_tie", corner, kit, netlist, tmp_path / "run")
+
+
+def test_tie_with_other_ports_fails(tmp_path):
+    (tmp_path / "wd_tie.spice").write_text(".subckt wd_tie HI LO VDD VSS\n.ends\n")
+    with pytest.raises(char.CharError, match="are not L_HI L_LO VDD VSS"):
+        char.netlist("wd_tie", tmp_path)
+
+
+def test_tie_without_netlist_fails(tmp_path):
+    with pytest.raises(char.CharError, match="there is no extracted netlist of wd_tie"):
+        char.netlist("wd_tie", tmp_path)

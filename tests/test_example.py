@@ -391,7 +391,7 @@ def built_def():
 def without_filler(text):
     """The DEF less its first filler."""
     lines = text.split("\n")
-    filler = next(k for k, line in enumerate(lines) if re.match(r"\s*- FILLER_\S+ wd_tap ", line))
+    filler = next(k for k, line in enumerate(lines) if re.match(r"\s*- FILLER_\S+ wd_fill_1 ", line))
     name = lines[filler].split()[1]
     del lines[filler]
     text = "\n".join(lines)

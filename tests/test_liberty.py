@@ -108,6 +108,27 @@ def test_written_cell_groups(typical_lib):
     assert len(cell.all("leakage_power")) == len(plan.leakage_states(CELL)) == 10
 
 
+def test_written_tie_and_filler(typical_lib):
+    library = liberty.read(typical_lib)
+    tie = library.one("cell", "wd_tie")
+    assert tie.get("cell_leakage_power") == "3"
+    assert [(pin.name, pin.get("direction"), pin.get("function")) for pin in tie.all("pin")] == [
+        ("L_HI", "output", "1"), ("L_LO", "output", "0")]
+    assert not tie.all("leakage_power")
+    filler = library.one("cell", "wd_fill_1")
+    assert [group.kind for group in filler.groups] == ["pg_pin", "pg_pin"]
+
+
+@pytest.mark.parametrize("name, function", [("wd_inv_2", "!(A)"), ("wd_buf_4", "(A)"),
+                                            ("wd_th12_1", "(A | B)"), ("wd_th12i_1", "!(A | B)")])
+def test_functions_without_hysteresis(name, function, typical_lib):
+    cell = liberty.read(typical_lib).one("cell", name)
+    output = thmn.lookup(name).output
+    assert cell.one("pin", output).get("function") == function
+    assert {timing.get("timing_sense") for timing in cell.one("pin", output).all("timing")} == {
+        "negative_unate" if thmn.lookup(name).inverting else "positive_unate"}
+
+
 def test_tables_read_back(typical_lib):
     library = liberty.read(typical_lib)
     templates = liberty.templates(library)
@@ -218,3 +239,10 @@ def test_short_values_fail():
     group = library.one("cell", "c").one("pin", "X").all("timing")[0].all("cell_rise")[0]
     with pytest.raises(liberty.LibertyError, match="not 2 x 2"):
         liberty.table(group, liberty.templates(library), "arc")
+
+
+def test_binary_liberty_fails(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b"library (l) { \xff\xfe }")
+    with pytest.raises(liberty.LibertyError, match="binary.lib: the Liberty is not text"):
+        liberty.read(path)

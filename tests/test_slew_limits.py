@@ -168,6 +168,13 @@ def test_output_without_max_capacitance_fails():
     assert any("no max_capacitance" in fault for fault in liberty.slew_faults(liberty.parse(text)))
 
 
+@pytest.mark.parametrize("function, faults", [('"1"', 0), ('"0"', 0), ('"(A)"', 1)])
+def test_only_a_tie_output_goes_without_max_capacitance(function, faults):
+    text = ("library (l) { default_max_transition : 1.6; cell (c) { pin (Y) { direction : output; "
+            f"function : {function}; }} }} }}")
+    assert len(liberty.slew_faults(liberty.parse(text))) == faults
+
+
 def test_garbled_max_capacitance_fails():
     text = with_max_capacitance(library(), 0.1).replace("max_capacitance : 0.1;", "max_capacitance : 0.1x;")
     with pytest.raises(liberty.LibertyError, match="not a list of numbers"):

@@ -38,14 +38,24 @@ def test_pins_follow_library():
         "wd_th22n_1": ("A", "B", "RESET_B", "X"),
         "wd_th33n_1": ("A", "B", "C", "RESET_B", "X"),
         "wd_th23_1":  ("A", "B", "C", "X"),
+        "wd_inv_2":   ("A", "Y"),
+        "wd_buf_4":   ("A", "X"),
     }
+    assert thmn.TIES == {"wd_tie": (("L_HI", 1), ("L_LO", 0))}
 
 
 def test_thresholds():
     for cell in thmn.CELLS.values():
         assert 1 <= cell.m <= cell.n == len(cell.inputs)
     assert [name for name, cell in thmn.CELLS.items() if not cell.hysteresis] == [
-        "wd_th12_1", "wd_th12i_1"]
+        "wd_th12_1", "wd_th12i_1", "wd_inv_2", "wd_buf_4"]
+
+
+@pytest.mark.parametrize("name, inverting", [("wd_inv_2", 1), ("wd_buf_4", 0)])
+def test_single_input_cells_follow_their_input(name, inverting):
+    for level in (0, 1):
+        for state in (0, 1):
+            assert thmn.next_state(name, state, {"A": level}) == level ^ inverting
 
 
 @pytest.mark.parametrize("name", sorted(thmn.CELLS))

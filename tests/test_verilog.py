@@ -23,7 +23,7 @@ ROOT_VERILOG = ROOT / "verilog"
 CELL = "wd_th22n_1"
 LOGIC = sorted(thmn.CELLS)
 RESET_CELLS = sorted(name for name, cell in thmn.CELLS.items() if cell.reset)
-LIBRARY = LOGIC + ["wd_tap"]
+LIBRARY = LOGIC + sorted(thmn.TIES) + ["wd_fill_1", "wd_tap"]
 X = "x"
 LETTERS = {0: "0", 1: "1", X: "x"}
 SYMBOLS = {"0": {0}, "1": {1}, "x": {X}, "b": {0, 1}, "?": {0, 1, X}}
@@ -460,9 +460,41 @@ def test_garbled_liberty_fails(tmp_path):
     assert "garbled.lib" in result.stderr
 
 
-def test_tap_needs_no_liberty(tmp_path):
-    result = generate(tmp_path / "out", "wd_tap", lib=tmp_path / "nokit.lib")
+@pytest.mark.parametrize("name", ["wd_tap", "wd_fill_1", "wd_tie"])
+def test_cells_without_delays_need_no_liberty(name, tmp_path):
+    result = generate(tmp_path / "out", name, lib=tmp_path / "nokit.lib")
     assert result.returncode == 0, result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Tie cell
+# ----------------------------------------------------------------------------
+TIE_BENCH = """`timescale 1ns/1ps
+module bench;
+	wire high, low;
+	wd_tie dut (.L_HI(high), .L_LO(low));
+	initial #1 $display("%v %v", high, low);
+endmodule
+"""
+
+
+def test_tie_drives_its_levels(tmp_path):
+    model, = build(tmp_path, "wd_tie")
+    bench = tmp_path / "bench.v"
+    bench.write_text(TIE_BENCH)
+    image = tmp_path / "bench.vvp"
+    result = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(bench), str(model)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
+    assert result.stdout.splitlines()[0] == "St1 St0"
+
+
+def test_tie_model_has_no_input(tmp_path):
+    model, = build(tmp_path, "wd_tie")
+    text = model.read_text()
+    assert "module wd_tie (L_HI, L_LO);" in text
+    assert "input" not in text and "specify" not in text
 
 
 # ----------------------------------------------------------------------------

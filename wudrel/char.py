@@ -10,7 +10,8 @@ screened entries at one more point against every case, and measures extra
 grid points where a delay or slew table bends sharply. The races job runs
 the input edges that switch no output, the bracketed bisections of the
 recovery and removal limits and an operating point of every leakage state.
-Jobs run side by side on `nproc` workers, the longest first.
+A tie cell has one job, an operating point that gives its leakage and
+holds its outputs to their rails. Jobs run side by side on `nproc` workers, the longest first.
 
 The arcs, side states and races come from the THmn definition
 (wudrel/plan.py), the decks from wudrel/deck.py.
@@ -27,7 +28,7 @@ from itertools import product
 from pathlib import Path
 
 from wudrel import liberty, plan, screen, spice, thmn
-from wudrel.deck import QUICK, Deck
+from wudrel.deck import OP_GMIN, QUICK, Deck
 from wudrel.rules import ROOT, shown
 from wudrel.verilog import EMPTY_CELLS
 
@@ -69,10 +70,10 @@ SUPPLIES = ("VDD", "VSS")
 
 def netlist(cell, folder=EXTRACTED):
     """(path, ports) of the cell's extracted netlist."""
-    cell = thmn.lookup(cell)
-    path = Path(folder) / f"{cell.name}.spice"
+    name = cell if cell in thmn.TIES else thmn.lookup(cell).name
+    path = Path(folder) / f"{name}.spice"
     if not path.is_file():
-        raise CharError(f"{shown(path)}: there is no extracted netlist of {cell.name} "
+        raise CharError(f"{shown(path)}: there is no extracted netlist of {name} "
                         "(`make extract` writes it)")
     return path, ports(cell, path)
 
@@ -80,16 +81,21 @@ def netlist(cell, folder=EXTRACTED):
 def ports(cell, path):
     """The cell's ports in the order of its .subckt line. A hysteresis cell's
     devices must also reach its storage node."""
-    cell = thmn.lookup(cell)
+    tie = cell in thmn.TIES
+    name = cell if tie else thmn.lookup(cell).name
+    cell = None if tie else thmn.lookup(cell)
     path = Path(path)
     if not path.is_file():
-        raise CharError(f"{shown(path)}: there is no netlist of {cell.name}")
+        raise CharError(f"{shown(path)}: there is no netlist of {name}")
     text = path.read_text(errors="replace")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text)
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
     if not match:
-        raise CharError(f"{shown(path)}: no .subckt {cell.name}")
+        raise CharError(f"{shown(path)}: no .subckt {name}")
     found = tuple(match[1].split())
-    wanted = set(cell.pins) | {cell.output, *SUPPLIES}
+    if tie:
+        wanted = {pin for pin, _ in thmn.TIES[name]} | set(SUPPLIES)
+    else:
+        wanted = set(cell.pins) | {cell.output, *SUPPLIES}
     if set(found) != wanted or len(found) != len(wanted):
         raise CharError(f"{shown(path)}: ports {' '.join(found)} are not {' '.join(sorted(wanted))}")
     body = text[match.end():]
@@ -97,7 +103,7 @@ def ports(cell, path):
     body = body[:end.start()] if end else body
     node = liberty.STORAGE_NODE
     devices = re.findall(r"(?im)^[xm]\S*\s+(.*)$", body)
-    if cell.hysteresis and not any(node.lower() in line.lower().split() for line in devices):
+    if cell and cell.hysteresis and not any(node.lower() in line.lower().split() for line in devices):
         raise CharError(f"{shown(path)}: no storage node {node} in {cell.name}; the layout has lost "
                         f"its label {node}, or the net reaches no device")
     return found
@@ -440,6 +446,48 @@ def leakage_figures(cell, corner, states, names, values, where):
 
 
 # ----------------------------------------------------------------------------
+# Tie cells
+# ----------------------------------------------------------------------------
+def tie_deck(name, corner, kit, path, order):
+    """(control lines, circuits, names) of a tie cell's operating point."""
+    vdd = corner.vdd
+    circuit = [f"* {name} at {corner.name}: operating point",
+               f".lib {kit.models} {spice.section(kit, corner)}",
+               f".temp {spice.number(corner.temp)}",
+               f'.include "{path}"',
+               f"xdut {' '.join(map(spice.node_name, order))} {name}",
+               f"vvdd vdd 0 {spice.number(vdd)}", "vvss vss 0 0",
+               f".option klu gmin={spice.number(OP_GMIN)}", ".end"]
+    lines = [f"* {name} at {corner.name}: tie session of {GENERATOR}", ".control",
+             "source tie.cir", "op", f"let power = -{spice.number(vdd)} * i(vvdd)", 'echo "power = $&power"']
+    names = ["power"]
+    for pin, _ in thmn.TIES[name]:
+        node = spice.node_name(pin)
+        lines += [f"let {node} = v({node})", f'echo "{node} = $&{node}"']
+        names.append(node)
+    return lines, {"tie.cir": circuit}, names
+
+
+def tie_job(name, corner, kit, netlist_dir=EXTRACTED, run_dir=RUN_DIR):
+    """Leakage of a tie cell, whose outputs must sit at their rails."""
+    path, order = netlist(name, netlist_dir)
+    folder = Path(run_dir) / corner.name / name
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, circuits, names = tie_deck(name, corner, kit, path.resolve(), order)
+    session = spice.Session.for_kit(folder, kit)
+    run = session.run("tie", lines, circuits)
+    values = spice.parse_output(run.text, set(names), shown(run.log))
+    for pin, level in thmn.TIES[name]:
+        found = values[spice.node_name(pin)]
+        if abs(found - corner.vdd * level) > SETTLED * corner.vdd:
+            raise CharError(f"{shown(run.log)}: {pin} of {name} is at {found:.3g} V, "
+                            f"not within {SETTLED:.0%} of {corner.vdd * level:g} V")
+    return {"cell": name, "corner": corner.name, "vdd": corner.vdd, "leakage": values["power"],
+            "sessions": [{"stem": "tie", "transients": run.transients,
+                          "cpu": round(run.cpu, 1), "wall": round(run.wall, 1)}]}
+
+
+# ----------------------------------------------------------------------------
 # Tables from the measured points
 # ----------------------------------------------------------------------------
 def arc_tables(figures):
@@ -550,6 +598,8 @@ def planned(cell, corner, kit, netlist_dir, part):
 
 
 def job(cell, corner, kit, netlist_dir, run_dir, part):
+    if part == "tie":
+        return tie_job(cell, corner, kit, netlist_dir, run_dir)
     if part == "arcs":
         return arcs_job(cell, corner, kit, netlist_dir, run_dir)
     return measure_races(cell, corner, kit, netlist_dir, run_dir)
@@ -576,13 +626,15 @@ def run(cells, corner_names=None, config=CONFIG, netlist_dir=EXTRACTED, lef_dir=
     kit = spice.find_kit(setup.kit)
     corners = [spice.corner_of(setup, name) for name in (corner_names or sorted(setup.corners))]
     logic = [name for name in cells if name in thmn.CELLS]
+    ties = [name for name in cells if name in thmn.TIES]
     areas = {name: area(name, lef_dir) for name in cells}
-    for name in logic:
+    for name in logic + ties:
         netlist(name, netlist_dir)
     for corner in corners:
         spice.section(kit, corner)
     jobs = [(name, corner, part) for corner in corners for name in logic for part in ("arcs", "races")]
     jobs.sort(key=lambda item: -planned(item[0], item[1], kit, netlist_dir, item[2]))
+    jobs += [(name, corner, "tie") for corner in corners for name in ties]
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs) or 1))) as pool:
@@ -603,15 +655,20 @@ def run(cells, corner_names=None, config=CONFIG, netlist_dir=EXTRACTED, lef_dir=
     written = []
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
+    for name in ties:
+        for corner in corners:
+            results[name, corner] = done[name, corner, "tie"]
+            print(f"char: {name} at {corner.name}: leakage {done[name, corner, 'tie']['leakage'] * 1e12:.3g} pW")
     for corner in corners:
-        chosen = {name: results[name, corner] for name in logic}
+        chosen = {name: results[name, corner] for name in logic + ties}
         text = liberty.library_text(corner, chosen, areas, (SLEWS, LOADS), CONSTRAINT_SLEWS, GENERATOR)
         target = out_dir / f"wudrel_{corner.name}.lib"
         target.write_text(text)
         written.append(target)
     for (name, corner), found in sorted(figures.items(), key=lambda item: (item[0][1].name, item[0][0])):
         print(summary(name, corner, found))
-    cpu = sum(s["cpu"] for found in figures.values() for s in found["sessions"])
+    cpu = sum(s["cpu"] for found in list(figures.values()) + [done[item] for item in jobs if item[2] == "tie"]
+              for s in found["sessions"])
     print(f"char: {len(jobs)} jobs on {workers} workers in {wall:.0f} s, CPU {cpu:.0f} s")
     return written
 
@@ -628,7 +685,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in thmn.CELLS and name not in EMPTY_CELLS]
+    unknown = [name for name in args.cells
+               if name not in thmn.CELLS and name not in thmn.TIES and name not in EMPTY_CELLS]
     try:
         if unknown:
             raise CharError(f"unknown cell {', '.join(repr(name) for name in unknown)}")

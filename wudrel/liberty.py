@@ -226,6 +226,8 @@ def read(path):
         text = path.read_text()
     except OSError as err:
         raise LibertyError(f"{path}: cannot read Liberty ({err.strerror})") from err
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: the Liberty is not text") from None
     try:
         return parse(text)
     except LibertyError as err:
@@ -473,6 +475,17 @@ def empty_cell(name, area):
     return [f"  cell ({name}) {{", f"    area : {fmt(area, 7)};", *supply_lines(), "  }"]
 
 
+def tie_cell(result, area):
+    """A tie cell: its leakage and an output of constant function for each level."""
+    name = result["cell"]
+    lines = [f"  cell ({name}) {{", f"    area : {fmt(area, 7)};",
+             f"    cell_leakage_power : {fmt(result['leakage'] / WATTS)};", *supply_lines()]
+    for pin, level in thmn.TIES[name]:
+        lines += pin_head(pin, "output")
+        lines += [f'      function : "{level}";', "    }"]
+    return lines + ["  }"]
+
+
 def pin_head(name, direction, indent=4):
     pad = " " * indent
     return [f"{pad}pin ({name}) {{", f"{pad}  direction : {direction};",
@@ -612,7 +625,8 @@ def slew_faults(library):
     for cell in library.all("cell"):
         for pin in cell.all("pin"):
             where = f"{cell.name}/{pin.name}"
-            if pin.get("direction") == "output":
+            # a tie output never switches, so it has no slew to limit
+            if pin.get("direction") == "output" and pin.get("function") not in ("0", "1"):
                 load = pin.get("max_capacitance")
                 if load is None:
                     found.append(f"{where}: no max_capacitance")
@@ -647,7 +661,7 @@ def slew_faults(library):
 def library_text(corner, results, areas, grid, constraint_grid, generator="wudrel/char.py"):
     """The whole Liberty text of one corner.
 
-    results holds the figures of each logic cell and areas the area of every
+    results holds the figures of each logic and tie cell and areas the area of every
     cell in um2; a cell with an area and no figures has pg_pins only. grid
     (slews, loads) and constraint_grid (slews), in seconds and farads, are
     the templates' indices. Every table also states its own indices, since a
@@ -658,14 +672,18 @@ def library_text(corner, results, areas, grid, constraint_grid, generator="wudre
         raise LibertyError(f"no area for {', '.join(missing)}")
     lines = header(corner, grid, constraint_grid, generator)
     for name in sorted(areas):
-        lines += logic_cell(results[name], areas[name], grid[0][-1]) if name in results \
-            else empty_cell(name, areas[name])
+        if name in results and name in thmn.TIES:
+            lines += tie_cell(results[name], areas[name])
+        elif name in results:
+            lines += logic_cell(results[name], areas[name], grid[0][-1])
+        else:
+            lines += empty_cell(name, areas[name])
     lines.append("}")
     text = "\n".join(lines) + "\n"
     # The text is read back, and each statetable is held to the THmn definition.
     written = parse(text)
     for name in sorted(results):
-        if thmn.lookup(name).hysteresis:
+        if name not in thmn.TIES and thmn.lookup(name).hysteresis:
             faults = check_statetable(written, name)
             if faults:
                 raise LibertyError(f"{name} at {corner.name}: the written statetable is wrong: {faults[0]}")

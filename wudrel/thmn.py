@@ -37,7 +37,17 @@ CELLS = {cell.name: cell for cell in (
     Cell("wd_th22n_1", 2, 2, ("A", "B"),       "RESET_B", "X",   False,    True),
     Cell("wd_th33n_1", 3, 3, ("A", "B", "C"),  "RESET_B", "X",   False,    True),
     Cell("wd_th23_1",  2, 3, ("A", "B", "C"),  None,      "X",   False,    True),
+    Cell("wd_inv_2",   1, 1, ("A",),           None,      "Y",   True,     False),
+    Cell("wd_buf_4",   1, 1, ("A",),           None,      "X",   False,    False),
 )}
+
+
+# ----------------------------------------------------------------------------
+# Tie cells: outputs and the level each holds
+# ----------------------------------------------------------------------------
+TIES = {
+    "wd_tie": (("L_HI", 1), ("L_LO", 0)),
+}
 
 
 def lookup(cell):

@@ -16,7 +16,7 @@ LIBERTY = ROOT / "build" / "lib" / "wudrel_typ_3p30V_25C.lib"
 # (ns) and load (pF), which are points of its index.
 SPECIFY_SLEW = 0.1
 SPECIFY_LOAD = 0.02
-EMPTY_CELLS = ("wd_tap",)
+EMPTY_CELLS = ("wd_fill_1", "wd_tap")
 X = "x"
 SYMBOLS = {
     frozenset({0}):       "0",
@@ -35,7 +35,7 @@ class VerilogError(Exception):
 
 
 def library():
-    return sorted(thmn.CELLS) + sorted(EMPTY_CELLS)
+    return sorted(thmn.CELLS) + sorted(thmn.TIES) + sorted(EMPTY_CELLS)
 
 
 # ----------------------------------------------------------------------------
@@ -124,8 +124,12 @@ def table_lines(cell):
 # ----------------------------------------------------------------------------
 def describe(name):
     if name in EMPTY_CELLS:
-        return "tap cell, no logic"
+        return ("filler" if name.startswith("wd_fill") else "tap cell") + ", no logic"
+    if name in thmn.TIES:
+        return "tie cell, " + " and ".join(f"{pin} at {level}" for pin, level in thmn.TIES[name])
     cell = thmn.lookup(name)
+    if cell.n == 1 and not cell.hysteresis:
+        return "inverter" if cell.inverting else "buffer"
     words = f"TH{cell.m}{cell.n}"
     if cell.inverting:
         words = "inverting " + words
@@ -207,6 +211,8 @@ def function(cell):
     if cell.hysteresis:
         pins = ", ".join((cell.output,) + udp_pins(cell))
         statement = f"{cell.name}_udp u0 ({pins});"
+    elif cell.reset is None and cell.n == 1:
+        statement = f"{'not' if cell.inverting else 'buf'} ({cell.output}, {cell.inputs[0]});"
     elif cell.reset is None and cell.m in (1, cell.n):
         gate = ("or" if cell.m == 1 else "and")
         gate = ("n" if cell.inverting else "") + gate
@@ -229,6 +235,11 @@ def model(name, library=None, source=None):
     origin = ""
     if name in EMPTY_CELLS:
         ports, body, udp = "", [], []
+    elif name in thmn.TIES:
+        outputs = [pin for pin, _ in thmn.TIES[name]]
+        ports, udp = ", ".join(outputs), []
+        body = ["", f"\toutput {ports};", "", "\t// Function",
+                *[f"\tbuf ({pin}, 1'b{level});" for pin, level in thmn.TIES[name]]]
     else:
         cell = thmn.lookup(name)
         if library is None:
@@ -273,7 +284,7 @@ def write(names, out_dir, liberty_path=LIBERTY):
         raise VerilogError(f"unknown cell {', '.join(repr(name) for name in unknown)} "
                            f"(library cells: {', '.join(library())})")
     parsed = None
-    if any(name not in EMPTY_CELLS for name in names):
+    if any(name in thmn.CELLS for name in names):
         try:
             parsed = liberty.read(Path(liberty_path))
         except liberty.LibertyError as err:

@@ -51,14 +51,19 @@ OPEN means that every failing item stands in signoff/pending with its reason.
 
 | Cell       | Function                                  | Pins            | Sites |
 |------------|-------------------------------------------|-----------------|-------|
+| wd_th12_1  | TH12 (OR2)                                | A B X           | 7     |
 | wd_th12i_1 | inverting TH12 (NOR2)                     | A B Y           | 9     |
 | wd_th22_1  | TH22 (C-element)                          | A B X           | 12    |
 | wd_th22n_1 | TH22 with reset to 0 (RESET_B active low) | A B RESET_B X   | 14    |
 | wd_th33n_1 | TH33 with reset to 0 (RESET_B active low) | A B C RESET_B X | 23    |
-| wd_tap     | substrate and well tap, fills any gap     | none            | 1     |
+| wd_inv_2   | inverter, drive 2                         | A Y             | 5     |
+| wd_buf_4   | buffer, drive 4                           | A X             | 11    |
+| wd_tie     | tie high and tie low                      | L_HI L_LO       | 5     |
+| wd_tap     | substrate and well tap                    | none            | 1     |
+| wd_fill_1  | filler, fills any gap                     | none            | 1     |
 
-The other cells of the library are listed in signoff/pending until they are
-drawn.
+wd_th23_1, the last cell of the library, is listed in signoff/pending until
+it is drawn.
 
 ## Use in OpenROAD
 
@@ -83,7 +88,8 @@ gives the run that made them and the kit's DRC of its GDS).
 | Die         | 48.96 x 54.60 um                        |
 | Core        | 47.04 x 43.68 um, 8 rows of 98 sites    |
 | Logic cells | 42 (549 sites), 70 % of the core        |
-| wd_tap      | 10 placed by tapcell, 225 as fillers    |
+| Taps        | 10 wd_tap placed by tapcell             |
+| Fillers     | 225 wd_fill_1                           |
 
 The flow reads the kit's technology LEF first, then wd_site.lef, the cell
 LEFs and the typical Liberty. A design outside this repository reads the
@@ -126,11 +132,11 @@ straps that also form the block's VDD and VSS pins.
 
 NWell, ThickGateOx and the tap pSD reach past the cell sides, so any gap left
 in a row fails the kit's DRC (NW.b, NBL.b, TGO.e, TGO.f, pSD.b). Every row
-must be filled from end to end, and wd_tap, one site wide, is the filler. The
+must be filled from end to end, and wd_fill_1, one site wide, is the filler. The
 fillers are placed after the supply pins are joined, so global_connect is run
 again after them, or their VDD and VSS pins stay on no net.
 
-    filler_placement -prefix FILLER_ wd_tap
+    filler_placement -prefix FILLER_ wd_fill_1
     global_connect
 
 Signals are routed on Metal2 to Metal4. The router's violations after each
