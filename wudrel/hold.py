@@ -1,5 +1,5 @@
 # ============================================================================
-# hold.py  Exhaustive hold bench of the logic cells
+# hold.py  Exhaustive hold bench of the logic and tie cells
 # ============================================================================
 
 import argparse
@@ -17,15 +17,22 @@ from wudrel import liberty, thmn
 from wudrel.thmn import Node, following
 from wudrel.rules import ROOT, shown
 
-MODEL_DIR   = ROOT / "build" / "verilog"
-RUN_DIR     = ROOT / "build" / "hold"
-SUPPLIES    = ("VDD", "VSS")
-SWITCHES    = {"sg13_hv_nmos": "tranif1", "sg13_hv_pmos": "tranif0"}
-GAP_NS      = 1       # between the pins that move within one vector
-SETTLE_NS   = 10      # from the last pin move to the judgement
-MOST_SHOWN  = 50      # failure lines printed, all of them counted
+MODEL_DIR    = ROOT / "build" / "verilog"
+RUN_DIR      = ROOT / "build" / "hold"
+SUPPLIES     = ("VDD", "VSS")
+SWITCHES     = {"sg13_hv_nmos": "tranif1", "sg13_hv_pmos": "tranif0"}
+GAP_NS       = 1       # between the pins that move within one vector
+SETTLE_NS    = 10      # from the last pin move to the judgement
+MOST_SHOWN   = 50      # failure lines printed, all of them counted
 # Icarus runs each bench to its last step, so this only catches a hung tool.
-GUARD_S     = 600
+GUARD_S      = 600
+
+# tie cells
+POWER_NS     = 50      # from each move of VDD to the next event
+MOST_CHARGED = 12      # charged nets, each doubling the patterns
+CHARGE       = "charge"
+POWERED      = "powered"
+STRENGTH     = r"[A-Za-z0-9]{3}"
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpfa])?", re.I)
 PARAMETER = re.compile(r"[A-Za-z_]\w*=\S+")
@@ -175,8 +182,8 @@ class Nets:
         self.parent[self.root(first)] = self.root(second)
 
 
-def read_netlist(cell, path):
-    cell = thmn.lookup(cell)
+def subcircuit(name, path, wanted):
+    """Nets and transistors of the subcircuit name, whose ports must be wanted."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -203,15 +210,15 @@ def read_netlist(cell, path):
         if head == ".subckt":
             if ports is not None:
                 refuse("second .subckt")
-            if len(words) < 2 or words[1].lower() != cell.name.lower():
-                refuse(f"the subcircuit is not {cell.name}")
+            if len(words) < 2 or words[1].lower() != name.lower():
+                refuse(f"the subcircuit is not {name}")
             ports = words[2:]
             continue
         if ports is None:
-            refuse(f"line before .subckt {cell.name}")
+            refuse(f"line before .subckt {name}")
         if head == ".ends":
-            if len(words) > 2 or len(words) == 2 and words[1].lower() != cell.name.lower():
-                refuse(f".ends of another subcircuit than {cell.name}")
+            if len(words) > 2 or len(words) == 2 and words[1].lower() != name.lower():
+                refuse(f".ends of another subcircuit than {name}")
             ended = True
             continue
 
@@ -248,37 +255,43 @@ def read_netlist(cell, path):
         refuse("line of no kind that the extraction writes")
 
     if ports is None:
-        raise HoldError(f"{where}: no .subckt {cell.name}")
+        raise HoldError(f"{where}: no .subckt {name}")
     if not ended:
-        raise HoldError(f"{where}: no .ends after .subckt {cell.name}")
+        raise HoldError(f"{where}: no .ends after .subckt {name}")
     if not devices:
-        raise HoldError(f"{where}: {cell.name} has no transistors")
-    wanted = cell.pins + (cell.output,) + SUPPLIES
+        raise HoldError(f"{where}: {name} has no transistors")
     if sorted(port.lower() for port in ports) != sorted(port.lower() for port in wanted):
-        raise HoldError(f"{where}: ports {' '.join(ports)} of {cell.name} are not {' '.join(wanted)}")
-    return connect(cell, path, nets, devices, wanted)
+        raise HoldError(f"{where}: ports {' '.join(ports)} of {name} are not {' '.join(wanted)}")
+    return nets, devices
 
 
-def connect(cell, path, nets, devices, wanted):
+def read_netlist(cell, path):
+    cell = thmn.lookup(cell)
+    wanted = cell.pins + (cell.output,) + SUPPLIES
+    nets, devices = subcircuit(cell.name, path, wanted)
+    return connect(cell.name, path, nets, devices, wanted, cell.hysteresis)
+
+
+def connect(name, path, nets, devices, wanted, hysteresis):
     # One Verilog net for each group of joined nets, named after its port or
     # the storage node. Other nets keep their own names as escaped identifiers.
     where, names, owners = shown(path), {}, {}
     for port in wanted:
         root = nets.root(port)
         if root in owners:
-            raise HoldError(f"{where}: ports {owners[root]} and {port} of {cell.name} are joined")
+            raise HoldError(f"{where}: ports {owners[root]} and {port} of {name} are joined")
         owners[root] = port
         names[root] = port
 
     storage = None
-    if cell.hysteresis:
+    if hysteresis:
         key = liberty.STORAGE_NODE.lower()
         touched = {nets.root(net) for _, _, ends, gate in devices for net in (*ends, gate)}
         if key not in nets.parent or nets.root(key) not in touched:
-            raise HoldError(f"{where}: no storage node {liberty.STORAGE_NODE} in {cell.name}")
+            raise HoldError(f"{where}: no storage node {liberty.STORAGE_NODE} in {name}")
         root = nets.root(key)
         if root in owners:
-            raise HoldError(f"{where}: the storage node {liberty.STORAGE_NODE} of {cell.name} "
+            raise HoldError(f"{where}: the storage node {liberty.STORAGE_NODE} of {name} "
                             f"is joined to port {owners[root]}")
         names[root] = storage = liberty.STORAGE_NODE
 
@@ -381,9 +394,9 @@ def icarus(folder, label, sources, flags=()):
     return result.stdout
 
 
-def observed(label, text, count, probes):
+def observed(label, text, count, probes, word="step", level=r"[01xz]"):
     """The probed levels of every step, from the bench's own lines."""
-    pattern = re.compile(r"step (\d+)" + r" ([01xz])" * probes)
+    pattern = re.compile(word + r" (\d+)" + f" ({level})" * probes)
     found = []
     lines = text.splitlines()
     for line in lines[:-1] if lines else []:
@@ -394,7 +407,7 @@ def observed(label, text, count, probes):
     if not lines or lines[-1] != f"end {count}":
         raise HoldError(f"{label}: the bench did not print its summary 'end {count}'")
     if len(found) != count:
-        raise HoldError(f"{label}: the bench printed {len(found)} of {count} steps")
+        raise HoldError(f"{label}: the bench printed {len(found)} of {count} {word}s")
     return found
 
 
@@ -425,6 +438,15 @@ class Result:
         return len(self.model) + len(self.switch)
 
 
+def run_folder(folder):
+    folder = Path(folder).resolve()
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as err:
+        raise HoldError(f"{folder}: cannot make the run folder ({err.strerror})") from err
+    return folder
+
+
 def run(cell, netlist_path, model_path, folder):
     cell = thmn.lookup(cell)
     netlist = read_netlist(cell, netlist_path)
@@ -432,11 +454,7 @@ def run(cell, netlist_path, model_path, folder):
     if not model_path.is_file():
         raise HoldError(f"{shown(model_path)}: there is no Verilog model of {cell.name}")
     steps = sequence(cell)
-    folder = Path(folder).resolve()
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError as err:
-        raise HoldError(f"{folder}: cannot make the run folder ({err.strerror})") from err
+    folder = run_folder(folder)
 
     # Verilog model
     bench = put(folder / "model_bench.v", bench_text(cell, steps, (cell.output,)))
@@ -463,11 +481,173 @@ def report(result):
 
 
 # ----------------------------------------------------------------------------
+# Tie cells, judged by power-up
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Tie:
+    name: str
+    levels: tuple       # (output, level held) of each output
+
+    @property
+    def outputs(self):
+        return tuple(port for port, _ in self.levels)
+
+
+def tie_cell(name):
+    if isinstance(name, Tie):
+        return name
+    if name not in thmn.TIES:
+        raise HoldError(f"unknown tie cell '{name}' (tie cells: {', '.join(sorted(thmn.TIES))})")
+    return Tie(name, thmn.TIES[name])
+
+
+def read_tie(tie, path):
+    tie = tie_cell(tie)
+    wanted = tie.outputs + SUPPLIES
+    nets, devices = subcircuit(tie.name, path, wanted)
+    return connect(tie.name, path, nets, devices, wanted, False)
+
+
+def charged(tie, netlist):
+    """Nets that hold a charge at power-up: the outputs, then the inner nets in name order."""
+    tie = tie_cell(tie)
+    touched = {net for switch in netlist.switches for net in (*switch.ends, switch.gate)}
+    inner = sorted(touched - set(tie.outputs) - set(SUPPLIES))
+    for net in inner:
+        if plain(net).lower() in (CHARGE, POWERED):
+            raise HoldError(f"{shown(netlist.path)}: the net {plain(net)} of {tie.name} "
+                            f"has the name of a port of the bench")
+    nets = list(tie.outputs) + inner
+    if len(nets) > MOST_CHARGED:
+        raise HoldError(f"{shown(netlist.path)}: {tie.name} has {len(nets)} nets besides the supplies, "
+                        f"more than the {MOST_CHARGED} whose power-up patterns the bench runs")
+    return nets
+
+
+def plain(net):
+    return net[1:].rstrip() if net.startswith("\\") else net
+
+
+def tie_module(tie, netlist):
+    # VDD is an input driven by the bench. It stays an input on a channel
+    # because Icarus refuses a reg on an inout. The weak driver on each net
+    # stands for its charge, so only a strong drive can overcome it.
+    #
+    # Every switch has a unit delay because Icarus loops at zero delay on a
+    # self-starting pair. Every switch is also held open until the bench
+    # raises powered with VDD. Otherwise VDD at 0 overwrites part of the
+    # pattern before power-up, and a switch still gated by x at the start
+    # keeps its nets at x for ever.
+    tie = tie_cell(tie)
+    nets = charged(tie, netlist)
+    channels = {end for switch in netlist.switches for end in switch.ends}
+    lines = ["`timescale 1ns/1ps", "",
+             f"module {tie.name} ({', '.join(tie.outputs)}, VDD, {POWERED}, {CHARGE});"]
+    lines += [f"\t{'inout' if port in channels else 'output'} {port};" for port in tie.outputs]
+    lines += ["\tinput VDD;", f"\tinput {POWERED};", f"\tinput [{len(nets) - 1}:0] {CHARGE};",
+              "\tsupply0 VSS;"]
+    lines += [f"\twire {net};" for net in nets if net not in tie.outputs]
+    lines.append("")
+    lines += [f"\tassign (weak0, weak1) {net} = {CHARGE}[{len(nets) - 1 - at}];"
+              for at, net in enumerate(nets)]
+    lines.append("")
+    for switch in netlist.switches:
+        gate = f"{switch.gate} & {POWERED}" if switch.kind == "tranif1" else f"{switch.gate} | !{POWERED}"
+        lines.append(f"\t{switch.kind} #1 \\{switch.name} ({switch.ends[0]}, {switch.ends[1]}, {gate});")
+    lines += ["", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def tie_bench_text(tie, width=None):
+    """Power-up bench: every pattern of charge over width nets, or the model alone without width."""
+    # The outputs are printed twice, one switch delay apart, so that a pair
+    # left oscillating cannot pass on the phase at which it is read.
+    tie = tie_cell(tie)
+    outputs = ", ".join(tie.outputs)
+    formats = " ".join("%v" for _ in tie.outputs)
+    lines = ["`timescale 1ns/1ps", "", "module hold_bench;", f"\twire {outputs};"]
+    if width is None:
+        count = 1
+        lines += [
+            f"\t{tie.name} dut ({', '.join(f'.{port}({port})' for port in tie.outputs)});",
+            "",
+            "\tinitial begin",
+            f'\t\t#{POWER_NS} $write("pattern 1 {formats}", {outputs});',
+            f'\t\t#1 $display(" {formats}", {outputs});',
+        ]
+    else:
+        count = 2 ** width
+        ports = ", ".join(f".{port}({port})" for port in tie.outputs + ("VDD", POWERED, CHARGE))
+        lines += [
+            f"\treg VDD, {POWERED};",
+            f"\treg [{width - 1}:0] {CHARGE};",
+            "\tinteger pattern;",
+            f"\t{tie.name} dut ({ports});",
+            "",
+            "\tinitial begin",
+            f"\t\tfor (pattern = 0; pattern < {count}; pattern = pattern + 1) begin",
+            f"\t\t\tVDD = 0; {POWERED} = 0;",
+            f"\t\t\t{CHARGE} = pattern;",
+            f"\t\t\t#{POWER_NS} VDD = 1; {POWERED} = 1;",
+            f'\t\t\t#{POWER_NS} $write("pattern %0d {formats}", pattern + 1, {outputs});',
+            f'\t\t\t#1 $display(" {formats}", {outputs});',
+            "\t\tend",
+        ]
+    lines += [f'\t\t$display("end {count}");', "\t\t$finish(0);", "\tend", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def judge_tie(tie, label, patterns, levels):
+    # A weak level is charge left over, not drive, so only St passes.
+    wanted = tuple(f"St{level}" for _, level in tie.levels)
+
+    def text(values):
+        return " ".join(f"{port}={value}" for port, value in zip(tie.outputs, values))
+
+    failures = []
+    for pattern, seen in zip(patterns, levels):
+        first, second = seen[:len(wanted)], seen[len(wanted):]
+        if first == second == wanted:
+            continue
+        got = text(first) if first == second else f"{text(first)}, 1 ns later {text(second)}"
+        failures.append(f"{label} {pattern} expected {text(wanted)} got {got}")
+    return failures
+
+
+def run_tie(tie, netlist_path, model_path, folder):
+    tie = tie_cell(tie)
+    netlist = read_tie(tie, netlist_path)
+    model_path = Path(model_path)
+    if not model_path.is_file():
+        raise HoldError(f"{shown(model_path)}: there is no Verilog model of {tie.name}")
+    nets = charged(tie, netlist)
+    folder = run_folder(folder)
+    probes = 2 * len(tie.outputs)
+
+    # Verilog model
+    bench = put(folder / "model_bench.v", tie_bench_text(tie))
+    text = icarus(folder, "model", [bench, model_path.resolve()], ["-gspecify"])
+    levels = observed("model", text, 1, probes, "pattern", STRENGTH)
+    model = judge_tie(tie, "model", ["power-up"], levels)
+
+    # switch-level netlist from every pattern of charge
+    patterns = [f"pattern {number} " + " ".join(f"{plain(net)}={level}" for net, level in zip(nets, levels))
+                for number, levels in enumerate(product((0, 1), repeat=len(nets)), 1)]
+    switches = put(folder / "switch_cell.v", tie_module(tie, netlist))
+    bench = put(folder / "switch_bench.v", tie_bench_text(tie, len(nets)))
+    text = icarus(folder, "switch", [bench, switches])
+    levels = observed("switch", text, len(patterns), probes, "pattern", STRENGTH)
+    switch = judge_tie(tie, "switch", patterns, levels)
+    return Result(len(patterns) + 1, model, switch)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wudrel.hold",
-                                     description="Run a logic cell through every reachable state and next vector.")
+                                     description="Run a logic cell through every reachable state and next vector, "
+                                                 "or a tie cell through every charge at power-up.")
     parser.add_argument("cell")
     parser.add_argument("--netlist", type=Path, help="extracted netlist (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--verilog", type=Path, help="Verilog model (default: build/verilog/CELL.v)")
@@ -475,12 +655,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        cell = thmn.lookup(args.cell)
+        if args.cell in thmn.TIES:
+            cell, runner = tie_cell(args.cell), run_tie
+        else:
+            cell, runner = thmn.lookup(args.cell), run
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise HoldError("no netlist: SIGNOFF_NETLIST is not set and --netlist is not given")
         folder = args.dir or os.environ.get("SIGNOFF_DIR") or RUN_DIR / cell.name
-        result = run(cell, netlist, args.verilog or MODEL_DIR / f"{cell.name}.v", folder)
+        result = runner(cell, netlist, args.verilog or MODEL_DIR / f"{cell.name}.v", folder)
     except (HoldError, thmn.ThmnError) as err:
         print(f"wudrel.hold: {err}", file=sys.stderr)
         return 1
