@@ -68,6 +68,7 @@ update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	$(PYTHON) -m wudrel.compare --liberty $(TYPICAL) --lef-dir build/lef --out doc/kit_comparison.rst
 
 # ----------------------------------------------------------------------------
 # Example block
