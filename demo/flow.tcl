@@ -42,7 +42,11 @@ foreach library [[ord::get_db] getLibs] {
 }
 set site_width [$site getWidth]
 set row_height [$site getHeight]
-set utilisation 0.70
+
+# The fullest group sets the row length. global_placement adds area for pin
+# density to that of the cells, which puts the fullest pair at 99.4 % at this
+# utilisation, and it stops (GPL-0301) on a pair over 100 %.
+set utilisation 0.89
 
 # sites of logic in each group
 foreach {domain prefix supply} $groups { set used($domain) 0 }
@@ -175,7 +179,7 @@ detailed_placement
 check_placement -verbose
 
 # Fillers come after global_connect, so the supply pins are joined again.
-filler_placement -prefix FILLER_ wd_tap
+filler_placement -prefix FILLER_ wd_fill_1
 assign_groups
 global_connect
 check_placement -verbose
@@ -188,14 +192,11 @@ foreach {domain prefix supply} $groups {
     foreach kind {logic taps fillers} { set placed($domain,$kind) 0 }
 }
 foreach inst [$block getInsts] {
-    set name   [$inst getName]
     set domain [[$inst getGroup] getName]
-    if {[string match FILLER_* $name]} {
-        incr placed($domain,fillers)
-    } elseif {[string match TAP_* $name]} {
-        incr placed($domain,taps)
-    } else {
-        incr placed($domain,logic)
+    switch [[$inst getMaster] getName] {
+        wd_fill_1 { incr placed($domain,fillers) }
+        wd_tap    { incr placed($domain,taps) }
+        default   { incr placed($domain,logic) }
     }
 }
 puts [format "%-8s %-12s %6s %6s %8s" group supply logic taps fillers]

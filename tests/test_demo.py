@@ -14,7 +14,6 @@ from conftest import tool
 from wudrel import demo, thmn
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = sorted((ROOT / "verilog").glob("wd_th*.v"))
 TOKENS = [(0, 0), (1, 0), (0, 1), (1, 1), (1, 0), (0, 1)]
 
 
@@ -43,15 +42,18 @@ def description():
 # ----------------------------------------------------------------------------
 # One copy: R1 to R3 and F1 to F3 of four rails, two NORs and a C-element in
 # COMP1 and COMP2, two NORs in COMP3. BASE: three TH22N ranks and the same
-# completion. Storage nodes are the hysteresis cells.
+# completion. Every group has one reset buffer, and BASE holds the spare bank
+# of seven cells and its tie. Storage nodes are the hysteresis cells.
+SPARES = ["wd_th12_1", "wd_th12i_1", "wd_th22_1", "wd_th22n_1", "wd_th33n_1", "wd_inv_2", "wd_buf_4"]
 HAND = {
-    "A_EVEN": {"wd_th33n_1": 8, "wd_th22n_1": 4, "wd_th12i_1": 2, "wd_th22_1": 1},
-    "A_ODD":  {"wd_th33n_1": 4, "wd_th22n_1": 8, "wd_th12i_1": 4, "wd_th22_1": 1},
-    "BASE":   {"wd_th22n_1": 12, "wd_th12i_1": 6, "wd_th22_1": 2},
-    "B_ODD":  {"wd_th33n_1": 4, "wd_th22n_1": 8, "wd_th12i_1": 4, "wd_th22_1": 1},
-    "B_EVEN": {"wd_th33n_1": 8, "wd_th22n_1": 4, "wd_th12i_1": 2, "wd_th22_1": 1},
+    "A_EVEN": {"wd_th33n_1": 8, "wd_th22n_1": 4, "wd_th12i_1": 2, "wd_th22_1": 1, "wd_buf_4": 1},
+    "A_ODD":  {"wd_th33n_1": 4, "wd_th22n_1": 8, "wd_th12i_1": 4, "wd_th22_1": 1, "wd_buf_4": 1},
+    "BASE":   {"wd_th22n_1": 13, "wd_th12i_1": 7, "wd_th22_1": 3, "wd_buf_4": 2, "wd_tie": 1,
+               "wd_th12_1": 1, "wd_th33n_1": 1, "wd_inv_2": 1},
+    "B_ODD":  {"wd_th33n_1": 4, "wd_th22n_1": 8, "wd_th12i_1": 4, "wd_th22_1": 1, "wd_buf_4": 1},
+    "B_EVEN": {"wd_th33n_1": 8, "wd_th22n_1": 4, "wd_th12i_1": 2, "wd_th22_1": 1, "wd_buf_4": 1},
 }
-STORAGE = {"A_EVEN": 13, "A_ODD": 13, "BASE": 14, "B_ODD": 13, "B_EVEN": 13}
+STORAGE = {"A_EVEN": 13, "A_ODD": 13, "BASE": 17, "B_ODD": 13, "B_EVEN": 13}
 
 
 def test_cells_per_group(block):
@@ -60,7 +62,7 @@ def test_cells_per_group(block):
 
 
 def test_storage_nodes_per_group(block):
-    found = Counter(i.group for i in block.instances if thmn.lookup(i.cell).hysteresis)
+    found = Counter(i.group for i in block.instances if i.cell in thmn.CELLS and thmn.CELLS[i.cell].hysteresis)
     assert dict(found) == STORAGE
 
 
@@ -70,11 +72,33 @@ def test_groups_in_floorplan_order(block):
 
 
 def test_each_reset_from_its_own_port(block):
+    for name, group in block.groups.items():
+        driver = block.drivers[name]
+        assert pins(block, driver) == {"A": group.reset, "X": f"{name.lower()}_reset_b"}
+        assert next(i for i in block.instances if i.name == driver).cell == "wd_buf_4"
+        readers = [i.name for i in block.instances if group.reset in i.pins.values()]
+        assert readers == [driver]
     for instance in block.instances:
         group = block.groups[instance.group]
         assert instance.name.startswith(group.prefix)
-        if thmn.lookup(instance.cell).reset:
-            assert instance.pins["RESET_B"] == group.reset, instance.name
+        if instance.name not in block.spares and "RESET_B" in instance.pins:
+            assert instance.pins["RESET_B"] == group.reset_net, instance.name
+
+
+def test_spare_bank(block):
+    spares = [i for i in block.instances if i.name in block.spares]
+    assert [i.cell for i in spares] == SPARES
+    assert {i.group for i in spares} == {"BASE"}
+    assert pins(block, "base_spare_tie") == {"L_HI": "spare_l_hi", "L_LO": "spare_l_lo"}
+    assert pins(block, "base_spare_th33n_1") == {"A": "spare_l_lo", "B": "spare_l_lo", "C": "spare_l_lo",
+                                                 "RESET_B": "spare_l_hi", "X": "spare_th33n_1_x"}
+    for instance in spares:
+        cell = thmn.CELLS[instance.cell]
+        held = {pin: "spare_l_hi" if pin == cell.reset else "spare_l_lo" for pin in cell.pins}
+        assert {pin: instance.pins[pin] for pin in cell.pins} == held, instance.name
+        # each output alone on its net
+        output = instance.pins[cell.output]
+        assert [i.name for i in block.instances if output in i.pins.values()] == [instance.name]
 
 
 def test_ports(block):
@@ -90,13 +114,13 @@ def pins(block, name):
 def test_hardened_register_and_filter(block):
     # R1 of copy a takes its own rail and COMP2 of both copies
     assert pins(block, "a_even_r1_t0") == {"A": "IN_A_T0", "B": "a_comp2_ko", "C": "b_comp2_ko",
-                                           "X": "a_r1_t0", "RESET_B": "RST_N_A_EVEN"}
+                                           "X": "a_r1_t0", "RESET_B": "a_even_reset_b"}
     # F1 of copy b passes a rail that R1 of both copies holds
-    assert pins(block, "b_odd_f1_f1") == {"A": "a_r1_f1", "B": "b_r1_f1", "X": "b_f1_f1", "RESET_B": "RST_N_B_ODD"}
+    assert pins(block, "b_odd_f1_f1") == {"A": "a_r1_f1", "B": "b_r1_f1", "X": "b_f1_f1", "RESET_B": "b_odd_reset_b"}
     # the outputs leave behind F3, and R3 takes Ki of both copies
     assert pins(block, "a_odd_f3_t1")["X"] == "OUT_A_T1"
     assert pins(block, "b_even_r3_f0") == {"A": "b_f2_f0", "B": "KI_A", "C": "KI_B", "X": "b_r3_f0",
-                                           "RESET_B": "RST_N_B_EVEN"}
+                                           "RESET_B": "b_even_reset_b"}
 
 
 def test_bitwise_completion_behind_f3(block):
@@ -108,7 +132,7 @@ def test_bitwise_completion_behind_f3(block):
 
 
 def test_original_pipeline(block):
-    assert pins(block, "base_r2_t1") == {"A": "o_r1_t1", "B": "o_comp3_ko1", "X": "o_r2_t1", "RESET_B": "RST_N"}
+    assert pins(block, "base_r2_t1") == {"A": "o_r1_t1", "B": "o_comp3_ko1", "X": "o_r2_t1", "RESET_B": "base_reset_b"}
     assert pins(block, "base_comp1_join") == {"A": "o_comp1_n0", "B": "o_comp1_n1", "X": "KO"}
     assert pins(block, "base_r3_f0")["X"] == "OUT_F0"
 
@@ -237,6 +261,35 @@ endmodule
 """
 
 
+def stand_in(name):
+    """A zero-delay model of a cell whose committed model is not there yet."""
+    if name in thmn.TIES:
+        ports = [pin for pin, _ in thmn.TIES[name]]
+        body = [*(f"\toutput {pin};" for pin in ports),
+                *(f"\tassign {pin} = 1'b{level};" for pin, level in thmn.TIES[name])]
+    else:
+        cell = thmn.lookup(name)
+        if cell.hysteresis or cell.reset or cell.m not in (1, cell.n):
+            pytest.fail(f"verilog/{name}.v is missing, and {name} has no stand-in")
+        ports = [*cell.pins, cell.output]
+        gate = ("n" if cell.inverting else "") + ("or" if cell.m == 1 else "and")
+        body = [f"\tinput {', '.join(cell.pins)};", f"\toutput {cell.output};",
+                f"\t{gate} ({cell.output}, {', '.join(cell.inputs)});"]
+    return "\n".join(["`timescale 1ns/1ps", f"module {name} ({', '.join(ports)});", *body, "endmodule", ""])
+
+
+def models(tmp_path, cells):
+    """The committed model of every cell, or a stand-in where there is none."""
+    found = []
+    for name in sorted(cells):
+        path = ROOT / "verilog" / f"{name}.v"
+        if not path.is_file():
+            path = tmp_path / f"{name}_stand_in.v"
+            path.write_text(stand_in(name))
+        found.append(path)
+    return found
+
+
 def run_bench(tmp_path, verilog_text, tokens):
     netlist = tmp_path / "ncl_demo_dut.v"
     netlist.write_text(verilog_text)
@@ -244,7 +297,9 @@ def run_bench(tmp_path, verilog_text, tokens):
     bench = tmp_path / "bench.v"
     bench.write_text(BENCH.format(last=len(tokens) - 1, words=words, limit=100 * len(tokens) + 100))
     image = tmp_path / "bench.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(bench), str(netlist), *map(str, MODELS)],
+    cells = set(re.findall(r"^\t(wd_\w+) ", verilog_text, re.M))
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(bench), str(netlist),
+                               *map(str, models(tmp_path, cells))],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=120)
@@ -335,3 +390,45 @@ def test_logic_not_built_fails(tmp_path):
 def test_missing_cell_schematic_fails(tmp_path, block):
     with pytest.raises(demo.DemoError, match="no such CDL file"):
         demo.cdl_text(block, tmp_path)
+
+
+def edited(change):
+    data = description()
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("reset_driver"), "no reset_driver"),
+    (lambda data: data.update(reset_driver=["wd_buf_4"]), r"reset_driver: \['wd_buf_4'\] is not a name"),
+    (lambda data: data.update(reset_driver="wd_buf_9"), "reset_driver: unknown cell 'wd_buf_9'"),
+    (lambda data: data.update(reset_driver="wd_inv_2"), "reset_driver: wd_inv_2 is not a buffer of one input"),
+    (lambda data: data.update(reset_driver="wd_th22n_1"), "reset_driver: wd_th22n_1 is not a buffer"),
+    (lambda data: data.pop("spares"), "no spares"),
+    (lambda data: data.update(spares="wd_tie"), "spares: a mapping is expected"),
+    (lambda data: data["spares"].pop("cells"), "spares: no cells"),
+    (lambda data: data["spares"].update(colour="red"), "spares: unknown key colour"),
+    (lambda data: data["spares"].update(group="CORE"), "spares: group 'CORE' is not a supply group"),
+    (lambda data: data["spares"].update(group=["BASE"]), r"spares group: \['BASE'\] is not a name"),
+    (lambda data: data["spares"].update(tie="wd_buf_4"), r"spares: wd_buf_4 is not a tie cell \(tie cells: wd_tie\)"),
+    (lambda data: data["spares"].update(cells="wd_th12_1"), "spares: cells is 'wd_th12_1', not a list"),
+    (lambda data: data["spares"].update(cells=[]), r"spares: cells is \[\], not a list"),
+    (lambda data: data["spares"]["cells"].append("wd_tap"), "spares cells: unknown cell 'wd_tap'"),
+    (lambda data: data["spares"]["cells"].append("wd_th22_1"), "spares: a cell is listed twice"),
+])
+def test_reset_driver_and_spares_fail(tmp_path, change, message):
+    failing(tmp_path, edited(change), message)
+
+
+def test_garbled_spares_fail(tmp_path):
+    text = demo.DESCRIPTION.read_text().replace("  tie:   wd_tie", "  tie:   [wd_tie")
+    assert text != demo.DESCRIPTION.read_text()
+    failing(tmp_path, text, "garbled description")
+
+
+def test_spares_in_another_group(tmp_path):
+    data = edited(lambda data: data["spares"].update(group="A_EVEN", cells=["wd_inv_2"]))
+    block = demo.build(data)
+    assert pins(block, "a_even_spare_inv_2") == {"A": "spare_l_lo", "Y": "spare_inv_2_y"}
+    assert block.spares == ["a_even_spare_inv_2"]
+    assert block.group_of("a_even_spare_tie").name == "A_EVEN"

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_floorplan.py  Row pairs, supplies and resets of the demonstrator
+# test_floorplan.py  Row pairs, supplies, resets and spares of the demonstrator
 # ============================================================================
 
 import copy
@@ -38,12 +38,11 @@ def layout():
 
 @pytest.fixture(scope="module")
 def description():
-    return floorplan.supply_groups()
+    return floorplan.described()
 
 
 def problems_of(layout, description):
-    groups, ground = description
-    return floorplan.check(layout, groups, ground, floorplan.half_rail(layout["units"]))
+    return floorplan.check(layout, description, floorplan.half_rail(layout["units"]))
 
 
 # ----------------------------------------------------------------------------
@@ -56,8 +55,7 @@ def instances(layout):
 def pairs(layout, description):
     """{group: (upper row, lower row)} of the built layout, top first."""
     rows = sorted(layout["rows"], key=lambda row: -row["y0"])
-    groups, _ = description
-    return {group.name: (rows[2 * k], rows[2 * k + 1]) for k, group in enumerate(groups)}
+    return {group.name: (rows[2 * k], rows[2 * k + 1]) for k, group in enumerate(description.groups)}
 
 
 def row_of(layout, inst):
@@ -76,7 +74,7 @@ def supply_pin(inst):
 
 
 def group(description, name):
-    return next(group for group in description[0] if group.name == name)
+    return next(group for group in description.groups if group.name == name)
 
 
 def um(value, layout):
@@ -140,10 +138,42 @@ def cases(layout, description, tmp_path_factory):
 
     assert placed["a_odd_f1_t0"]["master"] == "wd_th22n_1"
     plan["reset_across"] = [["connect", "a_odd_f1_t0", "RESET_B", "RST_N_B_ODD"]]
-    expected["reset_across"] = (["RST_N_B_ODD reaches a_odd_f1_t0/RESET_B of A_ODD",
-                                 "a_odd_f1_t0/RESET_B: on RST_N_B_ODD, not RST_N_A_ODD"], True)
+    expected["reset_across"] = (["RST_N_B_ODD reaches a_odd_f1_t0/RESET_B, not only the reset driver b_odd_reset_buf",
+                                 "a_odd_f1_t0/RESET_B: on RST_N_B_ODD, not a_odd_reset_b from a_odd_reset_buf"], True)
 
-    target = pair["BASE"][1]
+    # every RESET_B pin of A_ODD on the output of B_ODD's driver
+    moved = sorted(inst["name"] for inst in layout["instances"] if inst["name"].startswith("a_odd_")
+                   and any(pin["name"] == "RESET_B" for pin in inst["pins"]))
+    assert len(moved) == 12 and placed["b_odd_reset_buf"]["master"] == "wd_buf_4"
+    plan["reset_moved"] = [["connect", name, "RESET_B", "b_odd_reset_b"] for name in moved]
+    expected["reset_moved"] = (sorted(
+        ["a_odd_reset_b from a_odd_reset_buf reaches no RESET_B pin"]
+        + [f"b_odd_reset_b from b_odd_reset_buf reaches {name}/RESET_B of A_ODD" for name in moved]
+        + [f"{name}/RESET_B: on b_odd_reset_b, not a_odd_reset_b from a_odd_reset_buf" for name in moved]), "sorted")
+
+    driver = placed["a_even_reset_buf"]
+    plan["driver_moved"] = [["move", driver["name"], driver["x0"], target_row(layout, description)["y0"],
+                             target_row(layout, description)["orient"]]]
+    expected["driver_moved"] = (["A_EVEN: reset driver a_even_reset_buf stands in the rows of BASE, "
+                                 "not in those of A_EVEN",
+                                 "a_even_reset_buf: stands in the rows of BASE, not in those of A_EVEN"], False)
+    plan["driver_off_supply"] = [["connect", driver["name"], supply_pin(driver), "VDD"]]
+    expected["driver_off_supply"] = ([f"a_even_reset_buf/{supply_pin(driver)}: on VDD, not VDD_A_EVEN",
+                                      f"A_EVEN: reset driver a_even_reset_buf/{supply_pin(driver)} on VDD, "
+                                      "not VDD_A_EVEN"], True)
+
+    # spare inputs floating, on a logic net and on the wrong tie output
+    assert placed["base_spare_th22n_1"]["master"] == "wd_th22n_1"
+    plan["spare_floating"] = [["disconnect", "base_spare_th22n_1", "A"]]
+    expected["spare_floating"] = (["spare base_spare_th22n_1/A: floats, held by no wd_tie"], True)
+    plan["spare_off_tie"] = [["connect", "base_spare_th12_1", "B", "o_r1_t0"]]
+    expected["spare_off_tie"] = (["spare base_spare_th12_1/B: on o_r1_t0, driven by base_r1_t0/X, "
+                                  "not by a wd_tie output"], True)
+    plan["spare_reset_low"] = [["connect", "base_spare_th33n_1", "RESET_B", "spare_l_lo"]]
+    expected["spare_reset_low"] = (["spare base_spare_th33n_1/RESET_B: on spare_l_lo, "
+                                    "held at 0 by base_spare_tie/L_LO, not at 1"], True)
+
+    target = target_row(layout, description)
     plan["moved_instance"] = [["move", MOVED, placed[MOVED]["x0"], target["y0"], target["orient"]]]
     expected["moved_instance"] = ([f"{MOVED}: stands in the rows of BASE, not in those of A_EVEN"], False)
 
@@ -166,7 +196,13 @@ def cases(layout, description, tmp_path_factory):
 
 
 CASES = ["rows_overlap", "empty_site", "filler_off_supply", "filler_on_other_supply",
-         "reset_across", "moved_instance", "strap_removed", "pin_removed"]
+         "reset_across", "reset_moved", "driver_moved", "driver_off_supply", "spare_floating", "spare_off_tie",
+         "spare_reset_low", "moved_instance", "strap_removed", "pin_removed"]
+
+
+def target_row(layout, description):
+    """The lower row of BASE, where instances of other groups are moved."""
+    return pairs(layout, description)["BASE"][1]
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -174,7 +210,9 @@ def test_faulty_copy_fails(cases, description, case):
     folder, expected = cases
     wanted, whole = expected[case]
     found = problems_of(floorplan.read_layout(folder / f"{case}.odb"), description)
-    if whole:
+    if whole == "sorted":
+        assert sorted(found) == wanted
+    elif whole:
         assert found == wanted
     else:
         assert found and set(wanted) <= set(found)
@@ -228,6 +266,26 @@ def test_reset_on_another_port(layout, description):
     net = next(net for net in edited["nets"] if net["name"] == reset)
     net["terminals"].append("RST_N_A_EVEN")
     assert problems_of(edited, description) == [f"{reset} reaches port RST_N_A_EVEN"]
+
+
+def test_spare_on_a_port(layout, description):
+    edited = copy.deepcopy(layout)
+    spare = instances(edited)["base_spare_inv_2"]
+    next(pin for pin in spare["pins"] if pin["name"] == "A")["net"] = "KI"
+    assert problems_of(edited, description) == [
+        "spare base_spare_inv_2/A: on KI, driven by port KI, not by a wd_tie output"]
+
+
+def test_spare_missing(layout, description):
+    edited = {**layout, "instances": [inst for inst in layout["instances"] if inst["name"] != "base_spare_buf_4"]}
+    found = problems_of(edited, description)
+    assert "spare base_spare_buf_4: not in the layout" in found
+
+
+def test_reset_driver_missing(layout, description):
+    edited = {**layout, "instances": [inst for inst in layout["instances"] if inst["name"] != "b_even_reset_buf"]}
+    found = problems_of(edited, description)
+    assert "B_EVEN: no reset driver b_even_reset_buf" in found
 
 
 # ----------------------------------------------------------------------------

@@ -18,8 +18,10 @@ DESCRIPTION = ROOT / "demo" / "ncl_demo.yaml"
 CDL_DIR = ROOT / "cdl"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
-TOP_KEYS = {"block", "bits", "rails", "groups", "common_ground", "hardened", "original", "completion"}
+TOP_KEYS = {"block", "bits", "rails", "groups", "common_ground", "reset_driver", "spares", "hardened", "original",
+            "completion"}
 GROUP_KEYS = {"copy", "stages", "supply", "reset"}
+SPARE_KEYS = {"group", "tie", "cells"}
 PIPELINE_KEYS = {"copies", "group", "nets", "inputs", "outputs", "request", "acknowledge", "parts", "request_to"}
 PART_KEYS = {"name", "kind", "cell", "stage", "data", "scope", "drives", "function"}
 KINDS = {"register", "filter", "completion", "logic", "output"}
@@ -41,6 +43,14 @@ class Group:
     def prefix(self):
         return self.name.lower() + "_"
 
+    @property
+    def reset_driver(self):
+        return self.prefix + "reset_buf"
+
+    @property
+    def reset_net(self):
+        return self.prefix + "reset_b"
+
 
 @dataclass
 class Instance:
@@ -58,6 +68,8 @@ class Block:
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    drivers: dict = field(default_factory=dict)
+    spares: list = field(default_factory=list)
 
     def group_of(self, instance):
         """The supply group whose prefix starts the instance name."""
@@ -87,6 +99,13 @@ def _name(value, where):
     if not isinstance(value, str) or not NAME.fullmatch(value):
         raise DemoError(f"{where}: {value!r} is not a name")
     return value
+
+
+def _cell(value, where):
+    try:
+        return thmn.lookup(_name(value, where))
+    except thmn.ThmnError as err:
+        raise DemoError(f"{where}: {err}") from None
 
 
 def read_description(path=DESCRIPTION):
@@ -123,6 +142,34 @@ def read_groups(data):
     return groups
 
 
+def read_reset_driver(data):
+    cell = _cell(data["reset_driver"], "reset_driver")
+    if len(cell.inputs) != 1 or cell.reset or cell.hysteresis or cell.inverting:
+        raise DemoError(f"reset_driver: {cell.name} is not a buffer of one input")
+    return cell
+
+
+def read_spares(data, groups):
+    """The spares' group, their tie cell and the spare cells."""
+    spares = _keys(data["spares"], SPARE_KEYS, "spares")
+    missing = SPARE_KEYS - set(spares)
+    if missing:
+        raise DemoError(f"spares: no {', '.join(sorted(missing))}")
+    if _name(spares["group"], "spares group") not in groups:
+        raise DemoError(f"spares: group {spares['group']!r} is not a supply group")
+    tie = _name(spares["tie"], "spares tie")
+    if tie not in thmn.TIES:
+        raise DemoError(f"spares: {tie} is not a tie cell (tie cells: {', '.join(sorted(thmn.TIES))})")
+    if sorted(level for _, level in thmn.TIES[tie]) != [0, 1]:
+        raise DemoError(f"spares: {tie} does not hold one output at 0 and one at 1")
+    if not isinstance(spares["cells"], list) or not spares["cells"]:
+        raise DemoError(f"spares: cells is {spares['cells']!r}, not a list of logic cells")
+    cells = [_cell(cell, "spares cells").name for cell in spares["cells"]]
+    if len(set(cells)) != len(cells):
+        raise DemoError("spares: a cell is listed twice")
+    return groups[spares["group"]], tie, cells
+
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -154,13 +201,24 @@ class Builder:
             raise DemoError(f"instance {name} is made twice")
         self.names.add(name)
         cell = thmn.lookup(cell)
-        if cell.reset:
-            pins[cell.reset] = group.reset
+        if cell.reset and cell.reset not in pins:
+            pins[cell.reset] = group.reset_net
         missing = set(cell.pins) - set(pins)
         if missing:
             raise DemoError(f"{name}: no net for {', '.join(sorted(missing))}")
         self.drive(pins[cell.output], name)
         self.block.instances.append(Instance(name, cell.name, group.name, dict(pins)))
+
+    def add_tie(self, name, cell, group, prefix):
+        """A tie cell whose outputs drive nets named by prefix and pin. Returns {level: net}."""
+        if name in self.names:
+            raise DemoError(f"instance {name} is made twice")
+        self.names.add(name)
+        pins = {pin: f"{prefix}{pin.lower()}" for pin, _ in thmn.TIES[cell]}
+        for net in pins.values():
+            self.drive(net, name)
+        self.block.instances.append(Instance(name, cell, group.name, dict(pins)))
+        return {level: pins[pin] for pin, level in thmn.TIES[cell]}
 
     def port(self, name, direction):
         listed = self.block.inputs if direction == "input" else self.block.outputs
@@ -312,6 +370,28 @@ def _pipeline(builder, data, section, copies, group_of, net_prefix):
                     builder.port(net, "output")
 
 
+def _reset_drivers(builder, cell):
+    """In every group a buffer from the reset port to the group's RESET_B net."""
+    for group in builder.block.groups.values():
+        builder.add(group.reset_driver, cell.name, group,
+                    {cell.inputs[0]: group.reset, cell.output: group.reset_net})
+        builder.block.drivers[group.name] = group.reset_driver
+
+
+def _spares(builder, group, tie, cells):
+    """One of each listed cell, data inputs at NULL and RESET_B released by the tie."""
+    held = builder.add_tie(f"{group.prefix}spare_tie", tie, group, "spare_")
+    for name in cells:
+        cell = thmn.lookup(name)
+        short = name.removeprefix("wd_")
+        pins = {pin: held[0] for pin in cell.inputs}
+        if cell.reset:
+            pins[cell.reset] = held[1]
+        pins[cell.output] = f"spare_{short}_{cell.output.lower()}"
+        builder.add(f"{group.prefix}spare_{short}", cell.name, group, pins)
+        builder.block.spares.append(f"{group.prefix}spare_{short}")
+
+
 def build(data):
     """The block of a description: groups, ports and instances."""
     builder = Builder(data)
@@ -337,6 +417,9 @@ def build(data):
     if group_name not in groups:
         raise DemoError(f"original: group {group_name!r} is not a supply group")
     _pipeline(builder, data, "original", ["o"], lambda copy, part: groups[group_name], lambda copy: "o")
+
+    _reset_drivers(builder, read_reset_driver(data))
+    _spares(builder, *read_spares(data, groups))
 
     # every net read is driven, and every instance lies in its prefix's group
     block = builder.block

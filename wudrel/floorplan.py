@@ -1,5 +1,5 @@
 # ============================================================================
-# floorplan.py  Row pairs, supplies and resets of the demonstrator
+# floorplan.py  Row pairs, supplies, resets and spares of the demonstrator
 # ============================================================================
 
 import argparse
@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve()
@@ -22,6 +23,13 @@ READ_SECONDS = 600
 
 class FloorplanError(Exception):
     pass
+
+
+@dataclass
+class Design:
+    groups: list
+    ground: str
+    block: object
 
 
 # ----------------------------------------------------------------------------
@@ -48,7 +56,7 @@ def dump(database, out):
     instances = []
     for inst in block.getInsts():
         master = inst.getMaster()
-        pins = [{"name": iterm.getMTerm().getName(), "use": iterm.getSigType(),
+        pins = [{"name": iterm.getMTerm().getName(), "use": iterm.getSigType(), "direction": iterm.getIoType(),
                  "net": iterm.getNet().getName() if iterm.getNet() else None} for iterm in inst.getITerms()]
         instances.append({"name": inst.getName(), "master": master.getName(), "type": master.getType(),
                           "orient": inst.getOrient(), "status": inst.getPlacementStatus(),
@@ -72,7 +80,7 @@ def dump(database, out):
     for bterm in block.getBTerms():
         shapes = [{"layer": shape.getTechLayer().getName(), **box(shape)}
                   for bpin in bterm.getBPins() for shape in bpin.getBoxes()]
-        terminals.append({"name": bterm.getName(), "use": bterm.getSigType(),
+        terminals.append({"name": bterm.getName(), "use": bterm.getSigType(), "direction": bterm.getIoType(),
                           "net": bterm.getNet().getName() if bterm.getNet() else None, "boxes": shapes})
 
     layout = {"units": block.getDbUnitsPerMicron(), "rows": rows, "instances": instances,
@@ -89,10 +97,10 @@ SCHEMA = {
     "rows":      {"name": str, "orient": str, "site": str, **BOX},
     "instances": {"name": str, "master": str, "type": str, "orient": str, "status": str, **BOX, "pins": list},
     "nets":      {"name": str, "use": str, "special": bool, "terminals": list, "wires": list},
-    "terminals": {"name": str, "use": str, "net": (str, type(None)), "boxes": list},
+    "terminals": {"name": str, "use": str, "direction": str, "net": (str, type(None)), "boxes": list},
 }
 PARTS = {
-    "pins":  {"name": str, "use": str, "net": (str, type(None))},
+    "pins":  {"name": str, "use": str, "direction": str, "net": (str, type(None))},
     "wires": {"layer": (str, type(None)), "via": (str, type(None)), "shape": str, **BOX},
     "boxes": {"layer": str, **BOX},
 }
@@ -166,21 +174,19 @@ def read_layout(database, openroad="openroad"):
 # ----------------------------------------------------------------------------
 # Description
 # ----------------------------------------------------------------------------
-def supply_groups(description=None):
-    """Groups of the description in floorplan order, top first, and the ground net."""
+def described(description=None):
+    """Groups of the description in floorplan order, top first, the ground net
+    and the block with its reset drivers and spares."""
     # Imported here, because OpenROAD runs this file on its own Python, which
     # need not have PyYAML.
-    from wudrel import demo
+    from wudrel import demo, thmn
 
     try:
         data = demo.read_description(description or demo.DESCRIPTION)
-        groups = demo.read_groups(data)
-    except demo.DemoError as err:
+        block = demo.build(data)
+    except (demo.DemoError, thmn.ThmnError) as err:
         raise FloorplanError(str(err)) from err
-    ground = data["common_ground"]
-    if not isinstance(ground, str):
-        raise FloorplanError(f"common_ground {ground!r} is not a net name")
-    return list(groups.values()), ground
+    return Design(list(block.groups.values()), block.ground, block)
 
 
 def half_rail(units):
@@ -387,59 +393,172 @@ def supply_problems(layout, groups, spans, half):
     return problems
 
 
-def reset_problems(layout, groups, spans):
-    """Each reset net joins its own group's cells and its own port alone."""
-    nets = {net["name"]: net for net in layout["nets"]}
-    resets = {group.name: group.reset for group in groups}
-    owners = instance_groups(layout, groups, spans)
-    problems = []
-    for group in groups:
-        net = nets.get(group.reset)
-        if net is None:
-            problems.append(f"{group.name}: no net {group.reset}")
-            continue
-        for inst in layout["instances"]:
-            owner = owners[inst["name"]][0] or owners[inst["name"]][1]
-            for pin in inst["pins"]:
-                if pin["net"] == group.reset and owner != group.name:
-                    problems.append(f"{group.reset} reaches {inst['name']}/{pin['name']} of {owner or 'no group'}")
-        if group.reset not in net["terminals"]:
-            problems.append(f"{group.reset}: no port {group.reset}")
-        for terminal in net["terminals"]:
-            if terminal != group.reset:
-                problems.append(f"{group.reset} reaches port {terminal}")
-
+def _pins_on(layout):
+    """{net: [(instance, pin), ...]} of every connected instance pin."""
+    found = {}
     for inst in layout["instances"]:
-        owner = owners[inst["name"]][0] or owners[inst["name"]][1]
         for pin in inst["pins"]:
-            if pin["name"] == RESET_PIN and pin["net"] != resets.get(owner):
-                problems.append(f"{inst['name']}/{pin['name']}: on {pin['net'] or 'no net'}, "
-                                f"not {resets.get(owner, 'a group reset')}")
+            if pin["net"] is not None:
+                found.setdefault(pin["net"], []).append((inst, pin))
+    return found
+
+
+def _where(pair):
+    return f"the rows of {pair}" if pair else "no row pair"
+
+
+def reset_problems(layout, design, spans):
+    """Each group's reset port reaches its own driver alone, and the driver,
+    in the group's rows and on its supply, drives the group's RESET_B pins."""
+    groups, block = design.groups, design.block
+    cells = {instance.name: instance.cell for instance in block.instances}
+    spares = set(block.spares)
+    instances = {inst["name"]: inst for inst in layout["instances"]}
+    nets = {net["name"]: net for net in layout["nets"]}
+    owners = instance_groups(layout, groups, spans)
+    pins_on = _pins_on(layout)
+    problems = []
+
+    driven = {}
+    for group in groups:
+        name = block.drivers[group.name]
+        driver = instances.get(name)
+
+        # driver in its group's rows, on its supply
+        if driver is None:
+            problems.append(f"{group.name}: no reset driver {name}")
+        else:
+            if driver["master"] != cells[name]:
+                problems.append(f"{group.name}: reset driver {name} is {driver['master']}, not {cells[name]}")
+            pair = owners[name][1]
+            if pair != group.name:
+                problems.append(f"{group.name}: reset driver {name} stands in {_where(pair)}, "
+                                f"not in those of {group.name}")
+            for pin in driver["pins"]:
+                if pin["use"] == "POWER" and pin["net"] != group.supply:
+                    problems.append(f"{group.name}: reset driver {name}/{pin['name']} on {pin['net'] or 'no net'}, "
+                                    f"not {group.supply}")
+            net = next((pin["net"] for pin in driver["pins"] if pin["direction"] == "OUTPUT"), None)
+            if net is None:
+                problems.append(f"{group.name}: reset driver {name} drives no net")
+            else:
+                driven[group.name] = (net, name)
+
+        # port to the driver's input alone
+        port = nets.get(group.reset)
+        if port is None:
+            problems.append(f"{group.name}: no net {group.reset}")
+        else:
+            if group.reset not in port["terminals"]:
+                problems.append(f"{group.reset}: no port {group.reset}")
+            for terminal in port["terminals"]:
+                if terminal != group.reset:
+                    problems.append(f"{group.reset} reaches port {terminal}")
+            reached = pins_on.get(group.reset, [])
+            for inst, pin in reached:
+                if inst["name"] != name or pin["direction"] != "INPUT":
+                    problems.append(f"{group.reset} reaches {inst['name']}/{pin['name']}, "
+                                    f"not only the reset driver {name}")
+            if driver is not None and not any(inst["name"] == name for inst, _ in reached):
+                problems.append(f"{group.reset} does not reach the reset driver {name}")
+
+        # driver output to the group's RESET_B pins alone
+        if group.name in driven:
+            net, _ = driven[group.name]
+            for terminal in nets[net]["terminals"] if net in nets else []:
+                problems.append(f"{net} from {name} reaches port {terminal}")
+            loads = [(inst, pin) for inst, pin in pins_on.get(net, []) if inst["name"] != name]
+            for inst, pin in loads:
+                owner = owners[inst["name"]][0] or owners[inst["name"]][1]
+                if pin["name"] != RESET_PIN or owner != group.name or inst["name"] in spares:
+                    problems.append(f"{net} from {name} reaches {inst['name']}/{pin['name']} of {owner or 'no group'}")
+            if not any(pin["name"] == RESET_PIN for _, pin in loads):
+                problems.append(f"{net} from {name} reaches no {RESET_PIN} pin")
+
+    # every RESET_B pin but the spares' on its own group's driver
+    for inst in layout["instances"]:
+        if inst["name"] in spares:
+            continue
+        owner = owners[inst["name"]][0] or owners[inst["name"]][1]
+        if owner not in driven:
+            continue
+        net, name = driven[owner]
+        for pin in inst["pins"]:
+            if pin["name"] == RESET_PIN and pin["net"] != net:
+                problems.append(f"{inst['name']}/{pin['name']}: on {pin['net'] or 'no net'}, not {net} from {name}")
     return problems
 
 
-def check(layout, groups, ground, half):
+def spare_problems(layout, design):
+    """Every input of every spare held by a tie output at its resting level,
+    NULL (0) on data inputs and 1 on the active-low reset."""
+    from wudrel import thmn
+
+    block = design.block
+    cells = {instance.name: instance.cell for instance in block.instances}
+    tie_cells = sorted({instance.cell for instance in block.instances if instance.cell in thmn.TIES})
+    tie_name = " or ".join(tie_cells) or "tie cell"
+    instances = {inst["name"]: inst for inst in layout["instances"]}
+    pins_on = _pins_on(layout)
+    ports = {}
+    for terminal in layout["terminals"]:
+        if terminal["net"] is not None and terminal["direction"] == "INPUT":
+            ports.setdefault(terminal["net"], []).append(terminal["name"])
+    problems = []
+    for name in block.spares:
+        inst = instances.get(name)
+        cell = thmn.lookup(cells[name])
+        if inst is None:
+            problems.append(f"spare {name}: not in the layout")
+            continue
+        if inst["master"] != cell.name:
+            problems.append(f"spare {name}: {inst['master']}, not {cell.name}")
+            continue
+        for pin in inst["pins"]:
+            if pin["direction"] != "INPUT" or pin["use"] != "SIGNAL":
+                continue
+            where = f"spare {name}/{pin['name']}"
+            if pin["net"] is None:
+                problems.append(f"{where}: floats, held by no {tie_name}")
+                continue
+            drivers = [(other, out) for other, out in pins_on.get(pin["net"], []) if out["direction"] == "OUTPUT"]
+            shown = [f"{other['name']}/{out['name']}" for other, out in drivers] + \
+                    [f"port {port}" for port in ports.get(pin["net"], [])]
+            levels = [dict(thmn.TIES[other["master"]]).get(out["name"]) for other, out in drivers
+                      if other["master"] in thmn.TIES]
+            if len(shown) != 1 or len(levels) != 1 or levels[0] is None:
+                problems.append(f"{where}: on {pin['net']}, driven by {', '.join(shown) or 'nothing'}, "
+                                f"not by a {tie_name} output")
+                continue
+            wanted = 1 if pin["name"] == cell.reset else 0
+            if levels[0] != wanted:
+                problems.append(f"{where}: on {pin['net']}, held at {levels[0]} by {shown[0]}, not at {wanted}")
+    return problems
+
+
+def check(layout, design, half):
     """Every problem of a layout, empty when the block is right."""
     problems = row_problems(layout)
-    paired, spans = pair_spans(layout, groups)
+    paired, spans = pair_spans(layout, design.groups)
     problems += paired
-    problems += instance_problems(layout, groups, ground, spans)
-    problems += supply_problems(layout, groups, spans, half)
-    problems += reset_problems(layout, groups, spans)
+    problems += instance_problems(layout, design.groups, design.ground, spans)
+    problems += supply_problems(layout, design.groups, spans, half)
+    problems += reset_problems(layout, design, spans)
+    problems += spare_problems(layout, design)
     return problems
 
 
 def check_database(database, description=None, openroad="openroad"):
-    groups, ground = supply_groups(description)
+    design = described(description)
     layout = read_layout(database, openroad)
-    return check(layout, groups, ground, half_rail(layout["units"]))
+    return check(layout, design, half_rail(layout["units"]))
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Checks the row pairs, supplies and resets of the demonstrator")
+    parser = argparse.ArgumentParser(description="Checks the row pairs, supplies, resets and spares of the demonstrator")
     parser.add_argument("database", nargs="?", default=str(DATABASE))
     parser.add_argument("--description", default=None)
     parser.add_argument("--openroad", default="openroad")
