@@ -21,9 +21,9 @@ the LEF and Verilog writers (wudrel/lef.py, wudrel/verilog.py), the
 characteriser with its session, plan, deck and screening modules
 (wudrel/char.py, spice.py, plan.py, deck.py, screen.py), the Liberty writer
 (wudrel/liberty.py), the hold and critical-charge benches (wudrel/hold.py,
-wudrel/qcrit.py), the example block (example/) and the first version of the
-demonstrator ncl_demo (demo/, wudrel/demo.py, wudrel/floorplan.py), each
-with its tests.
+wudrel/qcrit.py), the kit comparison (wudrel/compare.py), the example block
+(example/) and the demonstrator ncl_demo with its reset drivers and spare
+bank (demo/, wudrel/demo.py, wudrel/floorplan.py), each with its tests.
 signoff's lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs
 and rebuilt checks run on the drawn cells, with the hold rows of the
 specification and the two TH33N faults, and its routed check runs on
@@ -274,10 +274,12 @@ The cases, their fixes and the parts that will cover them are listed below.
      - Each group of ncl_demo has its own reset port, and each RESET_B net
        reaches only its own group's cells (test_each_reset_from_its_own_port
        in tests/test_demo.py, and test_faulty_copy_fails[reset_across] in
-       tests/test_floorplan.py on the routed database). In this first
-       version each RESET_B net comes straight from its port, because
-       wd_buf_4 is not drawn yet. The gate-level outage study and the outage
-       runs of every group's injection bench are not built yet.
+       tests/test_floorplan.py on the routed database). Each RESET_B net is
+       driven by the group's own wd_buf_4 from the group's port, in the
+       group's rows and on its supply, which test_faulty_copy_fails with the
+       cases reset_moved, driver_moved and driver_off_supply checks on edited
+       copies of the routed database. The gate-level outage study and the
+       outage runs of every group's injection bench are not built yet.
    * - SR3
      - A 20 ns outage leaves the cells their state. A high node discharges
        only to about a threshold voltage while the opposite node sits at
@@ -363,7 +365,8 @@ The findings and their coverage are listed below.
        wd_tap is rebuilt with it.
      - tests/test_rules.py::test_one_site_tap_psd_meets_psd_k and
        tests/test_rules.py::test_tap_psd_5nm_short_fails_psd_k. signoff drc
-       and abutment on wd_fill_1 (not drawn yet).
+       and abutment on wd_fill_1, which pass in the signoff run of this
+       change.
    * - CR5
      - Only tracks 5 to 7 can take a gate contact over full-height
        diffusion, and wd_th22n_1 already uses all three. wd_th33n_1 needs

@@ -293,8 +293,9 @@ characterisation of this revision.
 The Liberty writer (wudrel/liberty.py) writes build/lib/wudrel_CORNER.lib
 with a header that names its generator, the operating conditions, the voltage
 maps of VDD and VSS, the thresholds, and the templates of the grid. Each table
-also states its own indices. Areas come from the LEF abstracts. wd_tap has its
-area and its pg_pins only.
+also states its own indices. Areas come from the LEF abstracts. wd_tap and
+wd_fill_1 have their area and their pg_pins only. wd_tie has its leakage and
+an output of constant function for each level, with no arc.
 
 A hysteresis cell is described by a statetable on its storage node Z, which
 the output function reads through the output inverter, so X is "!Z". The
@@ -432,6 +433,21 @@ their two nets, and the resistors Rfloat to ground, which it ignores. Any
 other line, another device model, other ports or a missing storage node stop
 the bench with an error that names the line.
 
+wd_tie has no input, so its states are the charges that its nets hold when
+the supply comes up. Its bench (hold_tie) generates a switch-level module in
+which VDD is an input of the testbench, every net other than VDD and VSS has
+a weak driver that stands for its charge, and every switch has a unit delay
+and stays open until the testbench raises VDD. For every pattern of 0 and 1
+over those nets, VDD is held at 0 while the pattern is loaded and then
+raised, and after 50 ns L_HI must read St1 and L_LO St0, twice, 1 ns apart.
+A weak level is left-over charge, not drive, and a second reading catches a
+pair that oscillates. The cell has two nets, so there are four patterns, and
+the Verilog model is judged once in the same way. A cross-coupled pair
+without the two diode-connected devices of wd_tie stays at We0 and We1 from
+the pattern L_HI = 0, L_LO = 1, which tests/test_hold.py holds as a failing
+case. A tie cell with more than 12 such nets is refused, because each net
+doubles the patterns.
+
 3.2 Results
 -----------
 
@@ -441,11 +457,18 @@ below, from the signoff run of this revision.
 ============  ==============  ======================  ========
 Bench         Cell            Judged vectors per run  Failures
 ============  ==============  ======================  ========
+hold_th12     wd_th12_1       20                      0
 hold_th12i    wd_th12i_1      20                      0
 hold_th22     wd_th22_1       30                      0
 hold_th22n    wd_th22n_1      107                     0
 hold_th33n    wd_th33n_1      485                     0
+hold_inv_2    wd_inv_2        6                       0
+hold_buf_4    wd_buf_4        6                       0
+hold_tie      wd_tie          5 (4 patterns, model)   0
 ============  ==============  ======================  ========
+
+wd_inv_2 and wd_buf_4 are TH11 gates in the THmn table, inverting and not,
+so their benches apply the Boolean function of an inverter and a buffer.
 
 The bench does not depend on the corner, which signoff's no_corners key
 records, and signoff runs it once for each corner of the specification.
@@ -771,7 +794,238 @@ negative at 20 fF (-7 fJ from A), because the rising input returns charge
 to VDD through the gate overlap of the PMOS, so rise plus fall is the figure
 to use.
 
-4.5 wd_tap
+4.5 wd_th12_1
+-------------
+
+wd_th12_1 is a TH12 gate, a two-input OR. X is 1 while A or B is asserted
+and 0 while both are deasserted. It has no hysteresis and no storage node.
+
+The pins are listed below.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+A        input      data input
+B        input      data input
+X        output     A | B
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+A NOR of A and B drives the inner net nr, and an output inverter of the
+template's full width drives X. The NOR drives only that inverter, so each of
+its devices is a single finger. The schematic is cdl/wd_th12_1.cdl, and the
+devices are listed below.
+
+=========  =====  ========  ========  ==========================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ==========================================
+NFET       3      1.00      0.45      NOR 2 in parallel, output 1
+PFET       3      1.60      0.45      NOR 2 in series, output 1
+=========  =====  ========  ========  ==========================================
+
+The cell is 7 sites wide (3.36 x 5.46 um, 18.3456 um2 in the signoff run of
+this revision), in the gate order nr, A, B with no diffusion break. Both
+inner NFET nodes need a contact, so the strip does not fit in 6 sites. The
+halves of nr meet through the GatPoly column of the output inverter, on
+tracks 4 and 8, as Z does in wd_th22_1. The pins and their Via1 landings are
+listed below.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+A        5      1.68, 2.16
+B        7      1.68 to 3.12, every site
+X        6      0.24, 0.72
+=======  =====  ========================================
+
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+from the characterisation of this revision. Energy is the internal energy
+of a rise plus a fall of X from that pin.
+
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to X, rise / fall (ps)            203 / 240               300 / 360
+B to X, rise / fall (ps)            193 / 236               288 / 345
+X slew, rise / fall (ps)            160 / 111               252 / 167
+Energy from A, B (fJ)               159, 142                128, 114
+Capacitance A, B (fF)               5.3, 5.0                5.1, 4.8
+Leakage, mean of 4 states           0.96 pW                 121 pW
+max_capacitance of X (pF)           0.16                    0.139
+==================================  ======================  ======================
+
+X falls more slowly than it rises, because its fall waits for nr to rise
+through two PMOS in series. The cell is two sites narrower than wd_th12i_1
+and loads each input with half the capacitance, at the cost of one gate
+delay.
+
+4.6 wd_inv_2
+------------
+
+wd_inv_2 is an inverter of drive 2: Y = !A. It is two fingers of the
+template's full-width inverter in parallel. wd_inv_2 and wd_buf_4 are TH11
+gates in the THmn table (wudrel/thmn.py), inverting and not.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+A        input      data input
+Y        output     !A
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+The schematic is cdl/wd_inv_2.cdl, and the devices are listed below.
+
+=========  =====  ========  ========  ==========================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ==========================================
+NFET       2      1.00      0.45      in parallel, A to Y
+PFET       2      1.60      0.45      in parallel, A to Y
+=========  =====  ========  ========  ==========================================
+
+The cell is 5 sites wide (2.40 x 5.46 um, 13.104 um2 in the signoff run of
+this revision), in the order Y, A, rail, A, Y on both strips. The strip with
+its edge spaces needs 2.32 um, more than 4 sites. Y is strapped from track 2
+to track 11 at both ends and joined by its pin line on track 6.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+A        5      1.20
+Y        6      0.72, 1.20, 1.68
+=======  =====  ========================================
+
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+from the characterisation of this revision.
+
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to Y, rise / fall (ps)            104 / 71                142 / 96
+Y slew, rise / fall (ps)            89 / 61                 136 / 78
+A to Y into 0.16 pF, rise / fall    459 / 296               696 / 416
+Energy from A (fJ)                  72                      55
+Capacitance A (fF)                  10.7                    10.3
+Leakage, mean of 2 states           0.98 pW                 114 pW
+==================================  ======================  ======================
+
+4.7 wd_buf_4
+------------
+
+wd_buf_4 is a buffer of drive 4: X = A. A first inverter of the template's
+full width drives the inner net nb, and four full-width fingers in parallel
+drive X. It drives the RESET_B net of each supply group of the demonstrator
+(doc/demonstrator.rst), which carries up to 12 reset pins and its wiring.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+A        input      data input
+X        output     A
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+The schematic is cdl/wd_buf_4.cdl, and the devices are listed below.
+
+=========  =====  ========  ========  ==========================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ==========================================
+NFET       5      1.00      0.45      input 1, output 4 in parallel
+PFET       5      1.60      0.45      input 1, output 4 in parallel
+=========  =====  ========  ========  ==========================================
+
+The cell is 11 sites wide (5.28 x 5.46 um, 28.8288 um2 in the signoff run of
+this revision), in the order nb, A, rail, nb, X, nb, rail, nb, X, nb, rail on
+both strips. The strip with its edge spaces needs 4.81 um, 10 nm more than
+10 sites. The X straps cross the band between the strips, so the four output
+gates are joined by a GatPoly bar on track 5, and nb reaches it through one
+gate contact. The bar is about 6.5 squares long, some 45 ohm, small beside
+the on-resistance of the first stage.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+A        7      1.20
+X        6      2.16 to 4.56, every site
+=======  =====  ========================================
+
+The figures below are entries of lib/ at 0.1 ns input slew and 20 fF load,
+unless a load is named, from the characterisation of this revision. At the
+last load of the grid, 0.16 pF, wd_buf_4 is set beside wd_th22n_1, whose X
+drives the same load.
+
+==================================  ======================  ======================
+Figure                              typ_3p30V_25C           slow_3p00V_125C
+==================================  ======================  ======================
+A to X, rise / fall (ps)            170 / 201               236 / 291
+A to X into 0.16 pF, rise / fall    352 / 338               521 / 492
+wd_th22n_1 A to X into 0.16 pF      1015 / 864              1574 / 1286
+X slew into 0.16 pF, rise / fall    301 / 192               473 / 285
+Energy from A (fJ)                  399                     308
+Capacitance A (fF)                  5.4                     5.2
+Leakage, mean of 2 states           2.44 pW                 283 pW
+==================================  ======================  ======================
+
+Into 0.16 pF wd_buf_4 is 2.6 to 3.0 times faster than wd_th22n_1. Into
+20 fF its first stage, which carries four fingers, makes it slower than
+wd_inv_2.
+
+4.8 wd_tie
+----------
+
+wd_tie holds L_HI at 1 and L_LO at 0 for inputs that a block ties to a
+constant. Each output is driven through a transistor, and no pin is wired to
+a rail, so no gate of the block sits on a rail.
+
+=======  =========  ==========================================
+Pin      Direction  Function
+=======  =========  ==========================================
+L_HI     output     1
+L_LO     output     0
+VDD      supply     3.3 V rail and NWell tie
+VSS      ground     ground rail and substrate tie
+=======  =========  ==========================================
+
+A PMOS from VDD, gated by L_LO, drives L_HI, and an NMOS to VSS, gated by
+L_HI, drives L_LO. That cross-coupled pair alone would also rest with L_HI
+low and L_LO high after power-up, with both devices off. A diode-connected
+NMOS from L_LO to VSS and a diode-connected PMOS from L_HI to VDD conduct in
+that state and pull the pair to its only stable state. In it every device
+has no voltage between drain and source. The schematic is cdl/wd_tie.cdl.
+
+=========  =====  ========  ========  ==========================================
+Type       Count  W (um)    L (um)    Devices
+=========  =====  ========  ========  ==========================================
+NFET       2      1.00      0.45      L_LO driver, diode on L_LO
+PFET       2      1.60      0.45      L_HI driver, diode on L_HI
+=========  =====  ========  ========  ==========================================
+
+The cell is 5 sites wide (2.40 x 5.46 um, 13.104 um2 in the signoff run of
+this revision), with the gate columns L_HI and L_LO over the NFET nodes
+L_LO, VSS, L_LO and the PFET nodes L_HI, VDD, L_HI. Its LEF class is CORE,
+because one cell carries both levels.
+
+=======  =====  ========================================
+Pin      Track  Via1 landings on Metal2 tracks, x (um)
+=======  =====  ========================================
+L_HI     7      0.24, 0.72, 1.20
+L_LO     5      1.20, 1.68, 2.16
+=======  =====  ========================================
+
+The Liberty gives each output a constant function and the cell's leakage,
+and no arc. The characteriser takes an operating point at each corner, which
+must put each output within 5 % of its rail. It measured L_HI at the rail
+and L_LO at 0 V, and a leakage of 6.3e-5 pW at typ_3p30V_25C and 1.7e-5 pW
+at slow_3p00V_125C. With no voltage across any device these figures are at
+the resolution of the operating point, not a leakage that the models
+predict. In ngspice transients from 0 V to the corner's VDD in 1 ns,
+started with L_HI at 0 and L_LO at VDD and with both at 0, both outputs
+ended at their rails at both corners.
+
+4.9 wd_tap
 ----------
 
 wd_tap is one site wide (0.48 x 5.46 um, 2.6208 um2) and contains the
@@ -779,10 +1033,33 @@ template frame alone: both rails, both tap stripes with one contact each,
 the wells and the implants. Its LEF class is CORE WELLTAP. Every row cell
 carries the same tap stripes, so wd_tap is placed where a block flow asks
 for a tap cell. Because NWell, ThickGateOx and the tap pSD reach past the
-cell sides, a gap left between two cells fails the kit's DRC, and wd_tap,
-being one site wide, also fills every gap of a row (section 6). Its tap
+cell sides, a gap left between two cells fails the kit's DRC. wd_tap filled
+every gap of the first blocks, and wd_fill_1 (section 4.10) fills them now.
+Its tap
 implant is 0.70 x 0.36 um (0.252 um2), which meets pSD.k (0.25 um2) in a
 single site.
+
+4.10 wd_fill_1
+--------------
+
+wd_fill_1 is the filler of the library, one site wide (0.48 x 5.46 um,
+2.6208 um2). It draws the same frame as wd_tap under the LEF class CORE
+SPACER, because in this template every site carries both tap stripes with a
+contact. Block flows fill every gap of a row with it (section 6.2). It has
+no logic, which its [[cell]] entry in signoff/wudrel.toml records.
+
+4.11 Beside the kit's cells
+---------------------------
+
+wd_th12_1 and wd_th12i_1 are set beside the kit's sg13g2_or2_1 and
+sg13g2_nor2_1 for context only. The kit's cells are thin-oxide cells at
+1.2 V, and the library's are thick-oxide cells at 3.3 V, so neither area
+nor delay is a like-for-like figure. The table is written by wudrel/compare.py
+from the kit's typical Liberty and LEF and from build/lib and build/lef
+(``make update-views`` runs it), and tests/test_compare.py holds one kit
+figure to a reading of the kit's files.
+
+.. include:: kit_comparison.rst
 
 
 5. Critical charge
@@ -955,9 +1232,10 @@ where a flow expects tap cells. NWell, ThickGateOx and the tap pSD reach past
 the cell sides, and a gap of a few sites between two cells leaves a space
 below the kit's minimum (NW.b, NBL.b, TGO.e, TGO.f, pSD.b). Every row is
 therefore filled from end to end after detailed placement with the one-site
-wd_tap (``filler_placement wd_tap``), and global_connect is run again after
-it, because cells placed after the first global_connect have their VDD and
-VSS on no net.
+wd_fill_1 (``filler_placement wd_fill_1``), and global_connect is run again
+after it, because cells placed after the first global_connect have their
+VDD and VSS on no net. The example block and the demonstrator are filled
+this way.
 
 6.3 Antennas
 ------------
@@ -1026,7 +1304,9 @@ instance's VDD and VSS pins to be on the special supply nets, the last
 detailed-routing iteration to end with no violation, and check_antennas to
 report a ratio for every input pin of every instance. A copy of the DEF with
 one filler removed, and one with a filler off VDD, must fail it. The figures
-of the run of ``make example`` at commit 99a6d8c are listed below.
+of the run of ``make example`` at commit 99a6d8c are listed below. The
+fillers were wd_tap then. Since wd_fill_1 is drawn the flow fills with it,
+and the run of this revision placed the same 225 fillers as wd_fill_1.
 
 ================================  ====================================
 Item                              Value
