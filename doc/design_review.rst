@@ -143,8 +143,8 @@ The findings and their coverage are listed in the table below.
        windows are 6 ns, and the injection and fault steps start first. The
        2-core figure stays open until it is measured.
      - The step times printed by .ci/run, in place for the steps built so
-       far. The CI run of commit 90680c3 took 487 s on 8 cores and 1,071 s
-       on 2 cores (GR3). The complete design is not built yet, and its
+       far. The CI run of commit e9cafb9, with nine of the ten cells, took
+       658 s on 8 cores and 1,351 s on 2 cores (GR3). The complete design is not built yet, and its
        2-core estimate stands in signoff/pending as plan:ci:two_cores.
    * - DR8
      - An early OpenROAD probe on the kit's LEF showed that
@@ -539,12 +539,12 @@ and their coverage are listed below.
      - The budget is recounted, injection runs are sized from the first
        routed block's TDD, and each long bench gets a cap on its workers.
      - The step times printed by .ci/run, which include ``make demo`` and
-       ``make hardening-demo``. In the CI run of commit 90680c3 on a clean
-       clone, ``make demo`` took 6 s and the whole run 487 s on 8 cores
-       (characterisation 281 s, pytest 94 s, signoff 72 s). The same run
+       ``make hardening-demo``. In the CI run of commit e9cafb9 on a clean
+       clone, ``make demo`` took 8 s and the whole run 658 s on 8 cores
+       (characterisation 299 s, pytest 152 s, signoff 141 s). The same run
        pinned to 2 cores with taskset -c 0,1 took 8 s for ``make demo`` and
-       1,071 s in all (characterisation 588 s, pytest 219 s, signoff
-       217 s). The injection benches are not built yet, and the 2-core
+       1,351 s in all (characterisation 754 s, pytest 286 s, signoff
+       229 s). The injection benches are not built yet, and the 2-core
        estimate of the complete design stands in signoff/pending as
        plan:ci:two_cores.
    * - GR4

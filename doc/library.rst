@@ -337,6 +337,14 @@ in the CI run of commit 6f21a20, before screening. The wall time is that of
 wd_th33n_1's arcs job at tt. The screening session also runs every case at
 the pin capacitance point and at the second simulation's point.
 
+With wd_th12_1, wd_inv_2, wd_buf_4, wd_tie and wd_fill_1 added, the step runs
+30 jobs. In the CI
+run of commit e9cafb9 on 8 cores it took 299 s wall and 1,368 CPU s. The new
+cells took 84 CPU s together at both corners: wd_th12_1 44 s (420 transients
+a corner), wd_buf_4 29 s and wd_inv_2 11 s (196 transients a corner each),
+and wd_tie one operating point a corner. The wall time is still that of
+wd_th33n_1's arcs job.
+
 ==============  =================  ==========  ==========  =======  =======  =======  =======  ==========  ==========
 Cell            Corner             Transients  Cases       Screen   Grid     Races    CPU (s)  Arcs job    Races job
                                                kept        CPU (s)  CPU (s)  CPU (s)           wall (s)    wall (s)
@@ -1021,9 +1029,10 @@ must put each output within 5 % of its rail. It measured L_HI at the rail
 and L_LO at 0 V, and a leakage of 6.3e-5 pW at typ_3p30V_25C and 1.7e-5 pW
 at slow_3p00V_125C. With no voltage across any device these figures are at
 the resolution of the operating point, not a leakage that the models
-predict. In ngspice transients from 0 V to the corner's VDD in 1 ns,
-started with L_HI at 0 and L_LO at VDD and with both at 0, both outputs
-ended at their rails at both corners.
+predict. One-off ngspice transients on the extracted netlist, made while the
+cell was drawn and not part of CI, ramped VDD from 0 V to the corner's VDD
+in 1 ns, started once with L_HI at 0 and L_LO at VDD and once with both at
+0, and both outputs ended at their rails at both corners.
 
 4.9 wd_tap
 ----------

@@ -23,7 +23,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 `make` runs the layout macros, writes LEF, extracts the cells with
 `signoff extract`, characterises them into build/lib (5 minutes and
-22 CPU minutes in the CI run of commit 90680c3 on 8 cores, most of it for
+23 CPU minutes in the CI run of commit e9cafb9 on 8 cores, most of it for
 wd_th33n_1; doc/library.rst, section 2.6) and writes the
 Verilog models, whose delays come from the typical Liberty. `make update-views`
 copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for a
