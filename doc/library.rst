@@ -568,17 +568,13 @@ Recovery against A, B (ps)          166, 162                256, 250
 
 X falls more slowly than it rises: its fall waits for Z to rise through two
 thick-oxide PMOS in series, and its rise for Z to fall through three NMOS in
-series, the foot included. Recovery and removal are two limits, not one
-boundary (section 2.4). With A and B asserted, a release of RESET_B at least
-the recovery time before an input falls keeps the DATA, and X ends high. A
-release no earlier than the removal time (a negative figure) relative to the
-fall leaves X at 0 without reaching mid-rail. Between the two limits X ends at
-0 but passes mid-rail, and each bisection stops up to 2 ps on the safe side of
-its own limit. In both files of lib/, recovery plus removal is therefore 0.3
-to 3.8 ps at every point, the most against A at typ_3p30V_25C with A at
-0.05 ns and RESET_B at 1.6 ns (205.37 ps and -201.56 ps). In the use of the
-library RESET_B is released while the inputs are NULL, where neither limit
-applies.
+series, the foot included. Recovery and removal are separate limits
+(section 2.4). Between them X ends at 0 but passes mid-rail, and each
+bisection stops up to 2 ps on the safe side of its own limit, so recovery
+plus removal is 0.3 to 3.8 ps at every point of both files in lib/. The
+largest sum is against A at typ_3p30V_25C, with A at 0.05 ns and RESET_B at
+1.6 ns (205.37 and -201.56 ps). In the use of the library RESET_B is
+released while the inputs are NULL, where neither limit applies.
 
 4.2 wd_th22_1
 -------------
